@@ -2,27 +2,43 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: charge test unit signoff sim-% plots divider-run clean
+# python packages are installed on first use, so a fresh machine needs no set-up step
+need = @$(PYTHON) -c 'import $(1)' 2>/dev/null || $(PYTHON) -m pip install --quiet $(1)
+
+.PHONY: charge test unit signoff sim-% plots divider-run crossings clean
 
 charge:
 	signoff sim signoff/charger.toml charge --corner tt
 
 unit:
+	$(call need,numpy)
+	$(call need,pytest)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: unit layout signoff
 
 sim-%:
 	signoff sim signoff/charger.toml $* --corner $(or $(CORNER),tt)
 
 # datasheet plots from typical-corner runs
 plots:
+	$(call need,numpy)
+	$(call need,matplotlib)
 	for bench in charge cv link; do signoff sim signoff/charger.toml $$bench --corner tt --samples 0 || exit 1; done
 	$(PYTHON) doc/plots.py
+
+# each block's shortest bench at the crossings outside the signed corners; kept out of CI
+CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+crossings: layout
+	signoff sim signoff/crossings/crossings.toml copy cc_set drain link stability startup well \
+		--corner $(CROSSINGS) --samples 0 -j $(or $(JOBS),4) --out build/crossings
+	@# the cv point needs an input of at least 4.5 V, above the 3.6 V of three crossings
+	signoff sim signoff/crossings/crossings.toml cv --corner $(CROSSINGS) --at vdd=4.5,5.5 \
+		--samples 0 -j $(or $(JOBS),4) --out build/crossings_cv
 
 # cv bench on a copy whose divider ratio is raised by about 2%; kept out of CI
 divider-run:
@@ -30,6 +46,19 @@ divider-run:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/divider
 	cd build/divider && patch -p1 < tests/cases/divider_ratio_2pct.patch
 	cd build/divider && signoff sim signoff/charger.toml cv --corner tt --samples 0
+
+# chg_core layout, its extraction, the merged netlist that the sign-off simulates, and its plot
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/chg_core.py build/gds/chg_core.gds
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/chg_core.gds doc/plots/chg_core_layout.png
+	rm -f build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
+	@# signoff extract refuses a layout that does not match its schematic. Such a layout gets no
+	@# merged netlist, and the lvs check of the sign-off reports it.
+	-signoff extract -D merged= signoff/chg_core.toml chg_core --to build/extracted/magic
+	test ! -f build/extracted/magic/chg_core.spice || $(PYTHON) layout/merge_units.py \
+		build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
 
 clean:
 	rm -rf build spec

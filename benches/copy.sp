@@ -23,19 +23,52 @@ VHOLD xtop.xlink.vb 0 0
 
 .control
 set num_threads=1
-op
-let low_error = 100*(i(VBATT)/(500*@r.xtop.xiset.xrset.rbody[i]) - 1)
-let low_margin = v(xtop.vcvl) - v(vctl)
-echo "error_1ma_pct = $&low_error"
-echo "vcvl_over_vctl_v = $&low_margin"
 
-let logic = v(vdd18)
-alter VRANGE dc = $&logic
-alter VCTL dc = 1.0
+* VCTL is first set from the simulated R_SET, then scaled by the battery current, so each case
+* runs at exactly its current. The source behind the cell's 1 ohm is moved so the pins see 0.8 V.
+* At the slow corner R_SET is high, and 10 mA then needs VCTL above 1.0 V, the top of its range.
+* The case table lives in the constants plot, because each op starts a plot of its own.
+setplot const
+compose crange values 0 1
+compose ctarget values 1m 10m
+compose cratio values 500 2000
+
 op
-let high_error = 100*(i(VBATT)/(2000*@r.xtop.xiset.xrset.rbody[i]) - 1)
-let high_margin = v(xtop.vcvl) - v(vctl)
-echo "error_10ma_pct = $&high_error"
-echo "vcvl_over_vctl_v = $&high_margin"
+let found = v(vdd18)
+set logic = $&found
+
+foreach case 0 1
+  let found = crange[$case]*$logic
+  alter VRANGE dc = $&found
+  op
+  let found = ctarget[$case]*v(xtop.isns)/(cratio[$case]*@r.xtop.xiset.xrset.rbody[i])
+  set control = $&found
+  alter VCTL dc = $control
+  repeat 3
+    op
+    let found = $control*ctarget[$case]/i(VBATT)
+    set control = $&found
+    alter VCTL dc = $control
+    let found = v(vin) - 0.8 - ctarget[$case]*1
+    alter VBATT dc = $&found
+  end
+  op
+  let error = 100*(i(VBATT)/(cratio[$case]*@r.xtop.xiset.xrset.rbody[i]) - 1)
+  let margin = v(xtop.vcvl) - v(vctl)
+  let ran = 1e3*i(VBATT)
+  let headroom = v(vin) - v(bat)
+  echo "vcvl_over_vctl_v = $&margin"
+  if $case > 0
+    echo "error_10ma_pct = $&error"
+    echo "ibat_10ma_ma = $&ran"
+    echo "headroom_10ma_v = $&headroom"
+    echo "vctl_10ma_v = $control"
+  else
+    echo "error_1ma_pct = $&error"
+    echo "ibat_1ma_ma = $&ran"
+    echo "headroom_1ma_v = $&headroom"
+    echo "vctl_1ma_v = $control"
+  end
+end
 .endc
 .end

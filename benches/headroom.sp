@@ -1,4 +1,4 @@
-cc current at 10 mA with 300 mV against 500 mV of headroom
+cc current at 10 mA with 300 mV against 500 mV of headroom at the pins
 .include spice/chg_top.spice
 
 VVIN vin 0 {vdd}
@@ -19,13 +19,43 @@ VHOLD xtop.xlink.vb 0 0
 
 .control
 set num_threads=1
+
+* VCTL is set from the simulated R_SET and then scaled by the battery current, so the wide case
+* runs at exactly 10 mA; at the slow corner this takes VCTL above 1.0 V, the top of its range.
+* The source behind the cell's 1 ohm is moved each time so the pins see the headroom.
+op
+let found = 10m*v(xtop.isns)/(2000*@r.xtop.xiset.xrset.rbody[i])
+set control = $&found
+alter VCTL dc = $control
+repeat 3
+  op
+  let found = $control*10m/i(VBATT)
+  set control = $&found
+  alter VCTL dc = $control
+  let found = v(vin) - 0.5 - 10m*1
+  alter VBATT dc = $&found
+end
 op
 let found = i(VBATT)
 set wide = $&found
-let narrow_source = v(vin) - 0.3
-alter VBATT dc = $&narrow_source
-op
+let found = v(vin) - v(bat)
+set wide_headroom = $&found
+
+* narrow case at the same VCTL
+repeat 3
+  let found = v(vin) - 0.3 - i(VBATT)*1
+  alter VBATT dc = $&found
+  op
+end
 let droop = 100*(i(VBATT)/$wide - 1)
+let wide_ma = 1e3*$wide
+let narrow_ma = 1e3*i(VBATT)
+let narrow_headroom = v(vin) - v(bat)
 echo "droop_pct = $&droop"
+echo "ibat_wide_ma = $&wide_ma"
+echo "ibat_narrow_ma = $&narrow_ma"
+echo "headroom_wide_v = $wide_headroom"
+echo "headroom_narrow_v = $&narrow_headroom"
+echo "vctl_v = $control"
 .endc
 .end

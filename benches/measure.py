@@ -254,30 +254,48 @@ def _edges(time, value, level, after):
 
 
 def startup(folder):
+    """Settling of the bias from each enable edge, EN rising through half of VIN."""
     table = read_table(os.path.join(folder, "startup.dat"))
     time = column(table, "time")
     bias = column(table, "bias")
-    ramp_end = float(column(table, "rampend")[0])
-    final = window_mean(time, bias, time[-1] - 5e-6, time[-1])
-    if final <= 0:
-        raise MeasureError("the bias current is not positive at the end of the run")
-    if abs(bias[0]) > 0.5 * final:
-        raise MeasureError("the bias was already running at the start of the ramp")
-    return {"settle_us": 1e6 * settle_time(time, bias, final, 0.05, ramp_end)}
+    enable = column(table, "en") - 0.5 * column(table, "vin")
+    settles = []
+    searched = time[0]
+    while True:
+        try:
+            edge = crossing(time, enable, 0.0, "rise", after=searched)
+        except MeasureError:
+            break
+        try:
+            end = crossing(time, enable, 0.0, "fall", after=edge)
+        except MeasureError:
+            end = time[-1]
+        final = window_mean(time, bias, end - 5e-6, end)
+        if final <= 0:
+            raise MeasureError(f"the bias current is not positive before {end:g} s")
+        if abs(np.interp(edge, time, bias)) > 0.5 * final:
+            raise MeasureError(f"the bias was already running at the enable edge at {edge:g} s")
+        settles.append(1e6 * settle_time(time, bias, final, 0.05, edge, end=end))
+        searched = end
+    if not settles:
+        raise MeasureError("EN never rises through half of VIN")
+    return {"settle_us": settles}
 
 
 def reverse(folder):
+    """Cell current at the end of each held input (lowend, then staticend) and over the fall."""
     table = read_table(os.path.join(folder, "reverse.dat"))
     time = column(table, "time")
     current = column(table, "ibatout")
-    static_end = float(column(table, "staticend")[0])
-    held = window_mean(time, current, static_end - 10e-6, static_end)
+    held = [window_mean(time, current, end - 10e-6, end)
+            for end in (float(column(table, "lowend")[0]), float(column(table, "staticend")[0]))]
 
     # the input falls through the cell voltage after the static part
+    static_end = float(column(table, "staticend")[0])
     gap = column(table, "vin") - column(table, "vbat")
     below = crossing(time, gap, 0.0, "fall", after=static_end)
     passing = window_mean(time, current, below, time[-1])
-    return {"static_na": 1e9 * held, "sweep_na": 1e9 * passing}
+    return {"static_na": [1e9 * value for value in held], "sweep_na": 1e9 * passing}
 
 
 def well(folder):
@@ -301,8 +319,62 @@ def cv(folder):
     return {"vbat_v": float(crossing(column(fine, "vbat"), column(fine, "ibat"), 1e-3, "fall"))}
 
 
+def drain_sweep(folder):
+    """Worst cell current over a staircase of held input levels, each read at the end of its step."""
+    table = read_table(os.path.join(folder, "drain_sweep.dat"))
+    time = column(table, "time")
+    vin = column(table, "vin")
+    vbat = column(table, "vbat")
+    current = column(table, "ibat")
+    step = float(column(table, "step")[0])
+    if step <= 0:
+        raise MeasureError(f"step of {step:g} s")
+    count = int(math.floor(time[-1] / step + 1e-6))
+    if count < 2:
+        raise MeasureError("the run holds fewer than two input levels")
+
+    # the last tenth of each step is read, and must agree with the tenth before it, so the
+    # capacitive current of the edge has died away
+    levels, currents = [], []
+    for index in range(count):
+        start, stop = (index + 0.9) * step, min((index + 1) * step, time[-1])
+        inside = (time >= start) & (time <= stop)
+        if np.ptp(vin[inside]) > 0.01:
+            raise MeasureError(f"the input is not held at the end of step {index + 1}")
+        late = window_mean(time, current, start, stop)
+        early = window_mean(time, current, start - 0.1 * step, start)
+        if abs(late - early) > 5e-9 + 0.05 * abs(late):
+            raise MeasureError(f"the cell current has not settled in step {index + 1}: "
+                               f"{1e9 * early:.1f} then {1e9 * late:.1f} nA")
+        levels.append(window_mean(time, vin, start, stop))
+        currents.append(late)
+
+    cell = window_mean(time, vbat, time[0], time[-1])
+    if min(levels) > 0.05 or max(levels) < cell - 0.05:
+        raise MeasureError(f"the held input spans {min(levels):.2f} to {max(levels):.2f} V, "
+                           f"not 0 V to the {cell:.2f} V cell")
+    worst = int(np.argmax(currents))
+    return {"ibat_na": 1e9 * currents[worst], "vin_worst_v": levels[worst]}
+
+
+def full_enable(folder):
+    """Cell current after the first pulse: mean from 5 us on, and the largest 1 us mean."""
+    table = read_table(os.path.join(folder, "full_enable.dat"))
+    time = column(table, "time")
+    current = column(table, "ibat")
+    pulses = column(table, "vg1")
+    first = first_edge(time, pulses, 0.5 * float(np.max(pulses)))
+    if time[-1] - first < 20e-6:
+        raise MeasureError("the run ends less than 20 us after the first pulse")
+    grid, mean = moving_mean(time, current, 1e-6)
+    after = grid >= first
+    return {"mean_ua": 1e6 * window_mean(time, current, first + 5e-6, time[-1]),
+            "peak_ua": 1e6 * float(np.max(mean[after]))}
+
+
 BENCHES = {"charge": charge, "stability": stability, "link": link, "startup": startup, "cv": cv,
-           "reverse": reverse, "well": well}
+           "reverse": reverse, "well": well,
+           "full_enable": full_enable, "drain_sweep": drain_sweep}
 
 
 def main(argv=None):

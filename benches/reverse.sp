@@ -1,8 +1,9 @@
 reverse current with pulses running while the input sits or falls below the battery
 .include spice/chg_top.spice
 
-* 3.6 V against a 4.0 V cell until 40 us, then up to 4.3 V to charge, then down through the cell at 5 mV/us
-VVIN insrc 0 PWL(0 3.6 40u 3.6 50u 4.3 90u 4.3 210u 3.7)
+* 3.0 V against a 4.0 V cell until 40 us, 3.6 V until 85 us, then up to 4.3 V to charge, then down
+* through the cell at 5 mV/us
+VVIN insrc 0 PWL(0 3.0 40u 3.0 45u 3.6 85u 3.6 95u 4.3 135u 4.3 255u 3.7)
 RVIN insrc vin 10
 VD18 vdd18 0 {vdd18}
 VRANGE rangesrc 0 {vdd18}
@@ -25,13 +26,14 @@ XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
 .save v(vin) v(bat) i(VBATT)
 .control
 set num_threads=1
-tran 2n 210u 0 10n
+tran 2n 255u 0 10n
 let vin = v(vin)
 let vbat = v(bat)
 let ibatout = -i(VBATT)
-let staticend = 0*vin + 40u
+let lowend = 0*vin + 40u
+let staticend = 0*vin + 85u
 set wr_singlescale
 set wr_vecnames
-wrdata reverse.dat vin vbat ibatout staticend
+wrdata reverse.dat vin vbat ibatout lowend staticend
 .endc
 .end

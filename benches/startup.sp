@@ -1,4 +1,4 @@
-bias start-up from a 100 us input ramp with pulses running
+bias start-up from the enable edge, on a 100 us input ramp and on a re-enable at full input
 .include spice/chg_top.spice
 
 VVIN vin 0 PWL(0 0 100u {vdd})
@@ -13,22 +13,25 @@ RREF refsrc vref 10k
 VBATT cellnode 0 3.0
 RCELL bat cellnode 1
 
-* rectifier gate pulses follow the input as it rises
+* rectifier gate pulses follow the input as it rises, stop at 130 us and restart at 245 us, so the
+* charger is off for at least 100 us before the second enable
 VPHASE phase 0 PULSE(0 1 0 2n 2n 34.87n 73.75n)
-BG1 gatesrc 0 V = v(vin)*v(phase)
+VGATE gate 0 PWL(0 1 130u 1 130.002u 0 245u 0 245.002u 1)
+BG1 gatesrc 0 V = v(vin)*v(phase)*v(gate)
 RG1 gatesrc vg1 1k
 
 XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
 
-.save v(xtop.xbias.rtop)
+.save v(xtop.xbias.rtop) v(xtop.en) v(vin)
 .control
 set num_threads=1
-tran 2n 160u 0 10n
+tran 2n 285u 0 10n
 * the voltage on the beta multiplier resistor stands for the bias current
 let bias = v(xtop.xbias.rtop)
-let rampend = 0*bias + 100u
+let en = v(xtop.en)
+let vin = v(vin)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat bias rampend
+wrdata startup.dat bias en vin
 .endc
 .end

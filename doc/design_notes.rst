@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that
-went in. Runs are schematic simulations in ngspice at the typical corner unless stated.
+Each entry is a failure met while the charger was built, with its cause and the fix that went
+in. Runs are ngspice simulations at the typical corner unless stated, on the schematic of every
+block, and once chg_core was drawn on its merged extraction.
 
 Current loop and pass array
 ---------------------------
@@ -20,6 +21,38 @@ Slow turn-on of the current loop
    charge bench at the typical corner, with the cell 20 mV below the cv point, the current starts
    about 50 us after the first pulse and settles within 2% about 30 us later (schematic). This is
    kept as the soft start of the charger, and the charge bench leaves room for it.
+
+No-input clamp drained the cell
+   The clamp that holds the chg_iset driver gate low with VIN at 0 V was an inverter on VHI with
+   VIN on both gates. With VIN part-way up both devices conducted and the cell fed the through
+   current, 37 uA at VIN 1.8 V (drain_sweep bench, fast corner). The pull-down of the clamp is now
+   gated by EN, which is high only with VIN above the cell, where VIN has already turned the
+   pull-up off. A long PMOS or a res_high_po pull-up would still have drawn current from the cell.
+
+Set-current offset from the load mirror
+   The 250 kohm degeneration of the chg_iset input pair multiplies the load mirror's current
+   mismatch by the 0.25 V across it, and passes on the pair's and the resistors' mismatch
+   unchanged. The input offset sigma was 6.3 mV, about 11 % of the set current at 3 sigma at
+   VCTL 0.2 V. Each load is now a stack of five 6/20 devices (600 um2) under a 40/2 device on the
+   same gate, the pair is 80/10 (800 um2 a side) and the degeneration resistors 1 um wide. The
+   offset sigma is 0.96 mV (cc_set bench, 30 samples at each corner).
+
+Systematic offset from unequal drain voltages
+   drain1 sits at the mirror's gate-source voltage and drain2 at that of the output device XN5,
+   0.45 to 0.77 V apart. The wide device above each stack holds the stack drains within a few
+   millivolts of each other, which brought the mean offset to about 2.3 mV. Shrinking XN5 to
+   2/2 to lift drain2 halved the offset but took the cc loop margin to 42.7 degrees (tt), so XN5
+   stays 10/1.
+
+Sense unit at the bottom of each range
+   At VCTL 0.2 V the sense current is 1 uA, where the 24.5 um2 sense unit alone gives about 1.5 %
+   sigma of the set current (a run with the sense unit free of mismatch fell from 1.7 % to 0.51 %
+   sigma, tt, 30 samples, schematic core). With the repaired chg_iset the set-current rows read
+   4.31 % at 0.5 mA and 4.52 % at 2 mA at 3 sigma on the extracted core (slow, the worst corner),
+   and 6.13 % and 6.23 % when the same 30 samples are drawn over the schematic core (slow). The
+   two netlists hold the same devices in another order, so the samples fall differently, and the
+   spread between them shows how little margin the rows have. A larger sense unit, with the pass
+   array grown to match, would give the margin.
 
 cv amplifier
 ------------
@@ -74,6 +107,16 @@ Release without pulses on a fast input rise
    With the timing capacitor returned to GND, a fast rise of VIN left the node behind the
    Schmitt threshold and released the gate with no pulses. The capacitor returns to VIN.
 
+Gate overstress of XGP1 at release
+   At the first pulse edge the discharge device pulled the timing node vb from VIN to 0 V within
+   about a nanosecond. The charge of XSN1 and XSN2 turning off drove the Schmitt output sp to
+   -0.43 V for about 2.6 ns, which put 5.93 V across the gate of XGP1 with VIN at 5.5 V (link
+   transient at the fast corner, first burst). A 60 kohm res_high_po in series with the discharge
+   device slows the fall of vb to about 20 ns, and sp then stays above -0.04 V (5.54 V across the
+   gate). A 50 fF capacitor on sp in addition changed this by only 3 mV and was not kept. The
+   release time at the fast and slow corners rose from 0.003 us to 0.09 us, and the pull-off time
+   did not change (link bench, fast and slow corners).
+
 Bias and well
 -------------
 
@@ -87,6 +130,25 @@ Well switch chatter
    sink that is on while VIN drives the well was added. The REV output was then skewed so that it
    asserts about 50 mV before VIN falls to BAT and releases about 80 mV above it, which keeps the
    pass device off while the link sags through the cell voltage.
+
+Well comparator drew from the cell
+   The cell-side branch XM2 of the well comparator carried 4/7 of the tail current set from VIN,
+   so with VIN between about 1.6 V and the cell the cell supplied it, 347 nA at VIN 4.2 V
+   (drain_sweep bench, fast corner). The reference of the tail mirror is now 28 units against the
+   4 fixed and 3 switched ones, and XM1 is 4 units against the 3 of XM2 to keep the trip skew. The
+   same bench then reads 95 nA.
+
+Well rail at an input cut
+   With the rectifier source stepped to 0 V behind 10 ohm and its 10 nF storage while the charger
+   ran at 10 mA, VIN fell below the cell within about 25 ns. The common-gate node of the well
+   comparator could only follow through its 8 Mohm tail resistor, so the input-side switch stayed
+   on for about 70 ns and dragged VHI 0.87 V below the cell (well bench, input cut, typical and
+   slow corners). A 1.3 pF capacitor from VIN to the common gate now carries a fast input fall
+   straight to the comparator. The CMPB inverter is shorter and the SA and SB drivers stronger,
+   and the cell-side switch XMSB is twice as wide, because after the flip it must feed the gate
+   pull-ups as well as the well. The largest forward bias of that case fell to 0.22 V at the
+   typical corner. A PMOS that pulls SA to VHI when VIN falls a threshold below VHI was tried
+   first and changed nothing, because VHI followed VIN down within the threshold.
 
 Benches and simulator
 ---------------------
@@ -113,6 +175,131 @@ Loop-gain probes in a loop of analyses
    stability bench lives in the constants plot and values are carried in control variables.
    Instance parameters such as the AC magnitude of a probe are changed with alter.
 
+Case names in control variables
+   A control variable holding the text 1ma is read by ngspice as the number 0.001 when it is
+   substituted, so a figure name built from it printed as error_0.001_pct. The copy bench prints
+   each figure name literally in its own branch.
+
+Figure printed by a deck and by its script
+   When a deck and its post script print the same figure name, only the script's value is judged.
+   The reverse bench printed the current of its 3.0 V hold from the deck and that of its 3.6 V hold
+   from the script, so the 3.0 V case went unjudged. The script now reads both holds.
+
+Cell current at enable includes the divider
+   The full-cell enable bench first took 2000 times the R_SET current as the pass current. At the
+   first pulse V(ISNS) swings with the charge of the sense line and read as several milliamperes
+   for half a microsecond, with no matching current into the cell. The bench reads the cell
+   current, which includes the 1.5 uA that the cv divider takes from the cell while the link runs.
+
 Port named GND
    ngspice treats a node named GND as the global ground, also as a subcircuit port. Every block
    names its ground port GND, so the blocks must only be used with that port tied to node 0.
+
+Layout of chg_core
+------------------
+
+Implant gaps at diffusion breaks
+   psdm drawn island by island left 0.15 um gaps at the diffusion breaks beside the sense unit
+   (psdm.1, 62 errors). One psdm per row removed them.
+
+Contacts at the ring corners
+   The sides of the tap ring overlapped at the corners, and so did their contacts (licon.1 and
+   .2, ct.1 and .2). The sides now abut, and li and metal 1 bridge the corners.
+
+via3 on narrow spines
+   via3 arrays on the 0.6 um metal 3 spines reached the spine edges (via3.4). One centred column
+   of via3 is drawn.
+
+Latch-up distance in the array
+   p diffusion in the 150 um tall array lay more than 15 um from an n tap, and the equaliser's
+   NMOS lay too far from a p tap (Magic LU.3 and LU.2). Six n-tap bands, symmetric about the
+   middle row, and p-tap rows between the NMOS rows were added.
+
+Slow sweep in the core bench
+   A 1 mV sweep of the gate source over 2.7 V took 59 s, with gmin stepping at each point. A
+   20 mV sweep and then a 0.5 mV sweep around the 10 mA crossing take 0.5 s.
+
+A failed extraction stopped the layout fault
+   signoff extract refuses a layout that does not match its schematic, so a make layout that
+   stopped on it made the build of the sense gate length fault fail, which counts as no catch.
+   make layout now goes on without a merged netlist, and the lvs check of the sign-off reports the
+   mismatch.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow
+(``make crossings``, schematic of every block but chg_core, which is its merged extraction, no
+mismatch). Every figure stayed within its row. The cv bench ran at 4.5 and 5.5 V at each
+crossing, because at 3.6 V the input lies below the cell and the run has no cv point. The drain
+sweep sets its own input and was not run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 85 C, 3.6 V
+     - ff, 0 C, 5.5 V
+     - ff, 85 C, 3.6 V
+     - ss, res and cap low
+     - ff, res and cap high
+   * - copy error 1 mA, %
+     - -0.10
+     - -0.31
+     - -0.09
+     - -0.12
+     - -0.24
+   * - copy error 10 mA, %
+     - -0.014
+     - -0.030
+     - -0.012
+     - -0.013
+     - -0.027
+   * - set-current error 0.5 mA / 2 mA, %
+     - 1.30 / 1.45
+     - 0.20 / 0.45
+     - 1.21 / 1.36
+     - 0.66 / 0.81
+     - 0.43 / 0.67
+   * - cv point, V (4.5 and 5.5 V)
+     - 4.1971, 4.1972
+     - 4.1981, 4.1981
+     - 4.1973, 4.1973
+     - 4.1977, 4.1978
+     - 4.1974, 4.1975
+   * - drain, nA
+     - 9.5
+     - 9.2
+     - 10.8
+     - 9.2
+     - 10.8
+   * - release, us (5 V)
+     - 0.090
+     - 0.084
+     - 0.087
+     - 0.089
+     - 0.090
+   * - pull-off, us (5 V)
+     - 8.09 to 8.12
+     - 10.83 to 10.87
+     - 8.66 to 8.69
+     - 7.20 to 7.23
+     - 11.57 to 11.60
+   * - cc / cv / eq margin, deg
+     - 67.4 / 64.7 / 85.8
+     - 62.9 / 55.4 / 86.0
+     - 65.9 / 66.0 / 86.0
+     - 63.6 / 57.8 / 85.2
+     - 66.7 / 67.8 / 86.5
+   * - bias start-up, us
+     - 0.76
+     - 0.76
+     - 0.76
+     - 0.68
+     - 0.86
+   * - well forward bias, V
+     - 0.211
+     - 0.192
+     - 0.208
+     - 0.199
+     - 0.202

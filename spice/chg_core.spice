@@ -35,14 +35,14 @@ XPB BAT GB VIN VHI sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=1500 mult=1500 ad=1.
 
 * sense unit, w/l of 0.5 keeps gm/id low for a small threshold term
 XPS SENSE GA VIN VHI sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=1 mult=1 ad=1.75 as=1.75 pd=8 ps=8
-XPDUM VHI VHI VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=8 mult=8 ad=1.75 as=1.75 pd=8 ps=8
+
+* dummies: a row above and below the array on VHI, and one unit at each end of every row,
+* held off with gate, source and drain on VIN
+XPDUM VHI VHI VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=142 mult=142 ad=1.75 as=1.75 pd=8 ps=8
+XPDE VIN VIN VIN VHI sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=58 mult=58 ad=1.75 as=1.75 pd=8 ps=8
 
 * cascode to the current-set resistor
 XMC ISNS EQOUT SENSE VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1 mult=1 ad=2 as=2 pd=9 ps=9
-
-* kelvin line loads, estimated
-XCKP BAT GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
-XCKS SENSE GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 .ends chg_core_array
 
 .subckt chg_core VIN BAT VHI GA GB ISNS IBEQ GND

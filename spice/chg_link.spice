@@ -3,7 +3,10 @@
 * edge coupling
 XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, nearly the whole VG1 edge reaches vg
 XRG vg GND GND sky130_fd_pr__res_high_po w=0.35 l=44 $ about 45 kohm, 9 ns with the coupling cap
-XMD vb vg GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5 $ removes about 5 pC a pulse
+XMD discharge vg GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5 $ removes about 5 pC a pulse
+* The discharge is slowed to about 20 ns, because a full VIN step on vb within a nanosecond
+* pulled the Schmitt output below GND and overstressed the gate of XGP1.
+XRD vb discharge GND sky130_fd_pr__res_high_po w=0.35 l=60 $ about 60 kohm
 
 * running leak, six in series give about 150 nA from the 1 uA mirror
 XML1 leak1 VLEAK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5

@@ -8,7 +8,8 @@ XCORE VIN BAT vhi ga gb isns ibeq GND chg_core
 XISET VIN vhi isns VCTL vcvl ga ibcc en enb GND chg_iset
 XCV VIN BAT VREF vcvl ibcv en GND chg_cv
 
-* wire loads, estimated at 0.1 pF on the long gate nets and 50 fF on the sense line
+* wires between the blocks, estimated at 0.1 pF on the long gate nets and 50 fF on the sense line;
+* the wiring inside the drawn core comes from its extraction
 XCGA ga GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCGB gb GND sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCSNS isns GND sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1

@@ -328,25 +328,61 @@ def test_link_no_pulses(tmp_path):
         measure.link(str(tmp_path))
 
 
+def startup_table(path, enables, tau):
+    """EN high over each (on, off) window with VIN at 5 V, bias settling with time constant tau[i]."""
+    time = np.linspace(0, 300e-6, 30001)
+    vin = np.full_like(time, 5.0)
+    en = np.zeros_like(time)
+    bias = np.zeros_like(time)
+    for (on, off), constant in zip(enables, tau):
+        inside = (time >= on) & (time < off)
+        en[inside] = 5.0
+        bias[inside] = 1e-6 * (1 - np.exp(-(time[inside] - on) / constant))
+    write_table(path / "startup.dat", {"time": time, "bias": bias, "en": en, "vin": vin})
+
+
 def test_startup_known_settling(tmp_path):
-    time = np.linspace(0, 200e-6, 20001)
-    bias = np.where(time < 100e-6, 0.0, 1e-6 * (1 - np.exp(-(time - 100e-6) / 2e-6)))
-    write_table(tmp_path / "startup.dat", {"time": time, "bias": bias, "rampend": np.full_like(time, 100e-6)})
-    assert measure.startup(str(tmp_path))["settle_us"] == pytest.approx(2 * math.log(20), rel=0.01)
+    startup_table(tmp_path, [(20e-6, 120e-6)], [2e-6])
+    assert measure.startup(str(tmp_path))["settle_us"] == pytest.approx([2 * math.log(20)], rel=0.01)
 
 
-def test_startup_settled_during_ramp_reads_zero(tmp_path):
-    time = np.linspace(0, 200e-6, 20001)
-    bias = np.where(time < 40e-6, 0.0, 1e-6)
-    write_table(tmp_path / "startup.dat", {"time": time, "bias": bias, "rampend": np.full_like(time, 100e-6)})
-    assert measure.startup(str(tmp_path))["settle_us"] == 0
+def test_startup_times_each_enable_in_order(tmp_path):
+    # slower second start, then the same starts swapped
+    startup_table(tmp_path, [(20e-6, 120e-6), (200e-6, 290e-6)], [1e-6, 3e-6])
+    assert measure.startup(str(tmp_path))["settle_us"] == pytest.approx(
+        [math.log(20), 3 * math.log(20)], rel=0.01)
+    startup_table(tmp_path, [(20e-6, 120e-6), (200e-6, 290e-6)], [3e-6, 1e-6])
+    assert measure.startup(str(tmp_path))["settle_us"] == pytest.approx(
+        [3 * math.log(20), math.log(20)], rel=0.01)
+
+
+def test_startup_timed_from_the_edge_not_the_run_start(tmp_path):
+    startup_table(tmp_path, [(150e-6, 290e-6)], [2e-6])
+    assert measure.startup(str(tmp_path))["settle_us"] == pytest.approx([2 * math.log(20)], rel=0.01)
 
 
 def test_startup_already_running(tmp_path):
     time = np.linspace(0, 200e-6, 20001)
+    en = np.where(time > 50e-6, 5.0, 0.0)
     write_table(tmp_path / "startup.dat", {"time": time, "bias": np.full_like(time, 1e-6),
-                                           "rampend": np.full_like(time, 100e-6)})
+                                           "en": en, "vin": np.full_like(time, 5.0)})
     with pytest.raises(measure.MeasureError, match="already running"):
+        measure.startup(str(tmp_path))
+
+
+def test_startup_never_enabled(tmp_path):
+    time = np.linspace(0, 200e-6, 2001)
+    write_table(tmp_path / "startup.dat", {"time": time, "bias": np.zeros_like(time),
+                                           "en": np.zeros_like(time), "vin": np.full_like(time, 5.0)})
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        measure.startup(str(tmp_path))
+
+
+def test_startup_missing_column(tmp_path):
+    time = np.linspace(0, 200e-6, 2001)
+    write_table(tmp_path / "startup.dat", {"time": time, "bias": np.zeros_like(time),
+                                           "rampend": np.full_like(time, 100e-6)})
+    with pytest.raises(measure.MeasureError, match="no column"):
         measure.startup(str(tmp_path))
 
 
@@ -381,21 +417,38 @@ def test_main_fails_without_folder(monkeypatch, capsys):
     assert measure.main(["charge"]) == 2
 
 
+def reverse_table(path, low, static):
+    time = np.linspace(0, 255e-6, 2551)
+    vin = np.interp(time, [0, 40e-6, 45e-6, 85e-6, 95e-6, 135e-6, 255e-6], [3.0, 3.0, 3.6, 3.6, 4.3, 4.3, 3.7])
+    current = np.where(time < 41e-6, low, np.where(time < 86e-6, static, np.where(vin > 4.05, -1e-3, 50e-9)))
+    write_table(path / "reverse.dat", {"time": time, "vin": vin, "vbat": np.full_like(time, 4.0),
+                                       "ibatout": current, "lowend": np.full_like(time, 40e-6),
+                                       "staticend": np.full_like(time, 85e-6)})
+
+
 def test_reverse_known_currents(tmp_path):
-    time = np.linspace(0, 200e-6, 2001)
-    vin = np.interp(time, [0, 40e-6, 50e-6, 80e-6, 200e-6], [3.6, 3.6, 4.3, 4.3, 3.7])
-    current = np.where(time < 41e-6, 200e-9, np.where(vin > 4.05, -1e-3, 50e-9))
-    write_table(tmp_path / "reverse.dat", {"time": time, "vin": vin, "vbat": np.full_like(time, 4.0),
-                                           "ibatout": current, "staticend": np.full_like(time, 40e-6)})
+    reverse_table(tmp_path, 300e-9, 200e-9)
     figures = measure.reverse(str(tmp_path))
-    assert figures["static_na"] == pytest.approx(200, rel=1e-3)
+    assert figures["static_na"] == pytest.approx([300, 200], rel=1e-3)
     assert figures["sweep_na"] == pytest.approx(50, rel=0.05)
+    reverse_table(tmp_path, 200e-9, 300e-9)
+    assert measure.reverse(str(tmp_path))["static_na"] == pytest.approx([200, 300], rel=1e-3)
+
+
+def test_reverse_without_low_hold(tmp_path):
+    time = np.linspace(0, 100e-6, 101)
+    write_table(tmp_path / "reverse.dat", {"time": time, "vin": np.full_like(time, 3.6),
+                                           "vbat": np.full_like(time, 4.0), "ibatout": np.zeros_like(time),
+                                           "staticend": np.full_like(time, 40e-6)})
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.reverse(str(tmp_path))
 
 
 def test_reverse_without_crossing(tmp_path):
     time = np.linspace(0, 100e-6, 101)
     write_table(tmp_path / "reverse.dat", {"time": time, "vin": np.full_like(time, 4.3),
                                            "vbat": np.full_like(time, 4.0), "ibatout": np.zeros_like(time),
+                                           "lowend": np.full_like(time, 20e-6),
                                            "staticend": np.full_like(time, 40e-6)})
     with pytest.raises(measure.MeasureError):
         measure.reverse(str(tmp_path))
@@ -411,3 +464,103 @@ def test_well_picks_either_rail(tmp_path):
     bat[7] = 4.45
     write_table(tmp_path / "well_b.dat", {"time": time, "vin": rail - 1, "vbat": bat, "vhi": rail})
     assert measure.well(str(tmp_path))["forward_v"] == pytest.approx([0.15, 0.25], abs=1e-9)
+
+
+def staircase(path, drains, step=20e-6, tau=0.3e-6, cell=4.2, top=None):
+    # input levels 0 V up to the cell and back, each edge followed by a 5 uA capacitive spike
+    count = len(drains)
+    top = cell if top is None else top
+    half = count // 2
+    levels = np.concatenate([np.linspace(0, top, half + 1), np.linspace(top, 0, half + 1)[1:]])[:count]
+    time = np.linspace(0, count * step, count * 400 + 1)
+    # each edge starts just after the end of the step before it, as in the deck
+    index = np.clip(np.floor((time - 1e-9) / step).astype(int), 0, count - 1)
+    since = time - index * step
+    vin = levels[index]
+    current = np.asarray(drains)[index] + np.where(index > 0, 5e-6 * np.exp(-since / tau), 0.0)
+    write_table(path, {"time": time, "vin": vin, "vbat": np.full_like(time, cell), "ibat": current,
+                       "step": np.full_like(time, step)})
+    return levels
+
+
+def test_drain_sweep_reads_the_held_current(tmp_path):
+    drains = np.full(9, 20e-9)
+    drains[3] = 250e-9
+    levels = staircase(tmp_path / "drain_sweep.dat", drains)
+    figures = measure.drain_sweep(str(tmp_path))
+    assert figures["ibat_na"] == pytest.approx(250, abs=0.5)
+    assert figures["vin_worst_v"] == pytest.approx(levels[3], abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [0, 8])
+def test_drain_sweep_worst_at_either_end(tmp_path, worst):
+    drains = np.linspace(40e-9, 120e-9, 9)[::1 if worst == 8 else -1]
+    staircase(tmp_path / "drain_sweep.dat", drains)
+    assert measure.drain_sweep(str(tmp_path))["ibat_na"] == pytest.approx(120, abs=0.5)
+
+
+def test_drain_sweep_capacitive_current_still_flowing(tmp_path):
+    staircase(tmp_path / "drain_sweep.dat", np.full(9, 20e-9), tau=4e-6)
+    with pytest.raises(measure.MeasureError, match="settled"):
+        measure.drain_sweep(str(tmp_path))
+
+
+def test_drain_sweep_short_of_the_cell(tmp_path):
+    staircase(tmp_path / "drain_sweep.dat", np.full(9, 20e-9), top=3.0)
+    with pytest.raises(measure.MeasureError, match="cell"):
+        measure.drain_sweep(str(tmp_path))
+
+
+def test_drain_sweep_input_not_held(tmp_path):
+    staircase(tmp_path / "drain_sweep.dat", np.full(9, 20e-9))
+    table = measure.read_table(str(tmp_path / "drain_sweep.dat"))
+    time = table["time"]
+    table["vin"] += np.where((time > 98e-6) & (time < 100e-6), 0.1, 0.0)
+    write_table(tmp_path / "drain_sweep.dat", table)
+    with pytest.raises(measure.MeasureError, match="not held at the end of step 5"):
+        measure.drain_sweep(str(tmp_path))
+
+
+def test_drain_sweep_missing_column(tmp_path):
+    time = np.linspace(0, 40e-6, 101)
+    write_table(tmp_path / "drain_sweep.dat", {"time": time, "vin": np.zeros_like(time),
+                                               "ibat": np.zeros_like(time), "step": np.full_like(time, 20e-6)})
+    with pytest.raises(measure.MeasureError, match="vbat"):
+        measure.drain_sweep(str(tmp_path))
+
+
+def full_enable_table(path, current_of, stop=80e-6):
+    time = np.linspace(0, stop, 8001)
+    pulses = np.where((time > 2e-6) & (np.mod(time - 2e-6, 74e-9) < 37e-9), 5.0, 0.0)
+    write_table(path / "full_enable.dat", {"time": time, "ibat": current_of(time), "vg1": pulses})
+
+
+def test_full_enable_known_currents(tmp_path):
+    # 2 uA for 2 us from the first pulse, then 0.3 uA
+    full_enable_table(tmp_path, lambda time: np.where(time < 2e-6, 0.0,
+                                                      np.where(time < 4e-6, 2e-6, 0.3e-6)))
+    figures = measure.full_enable(str(tmp_path))
+    assert figures["mean_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["peak_ua"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_full_enable_current_before_the_pulses_is_left_out(tmp_path):
+    full_enable_table(tmp_path, lambda time: np.where(time < 1.5e-6, 50e-6, 0.1e-6))
+    figures = measure.full_enable(str(tmp_path))
+    assert figures["peak_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_full_enable_discharge_keeps_its_sign(tmp_path):
+    full_enable_table(tmp_path, lambda time: np.full_like(time, -0.5e-6))
+    assert measure.full_enable(str(tmp_path))["mean_ua"] == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_full_enable_short_run(tmp_path):
+    full_enable_table(tmp_path, lambda time: np.zeros_like(time), stop=10e-6)
+    with pytest.raises(measure.MeasureError, match="20 us"):
+        measure.full_enable(str(tmp_path))
+
+
+def test_full_enable_missing_table(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such table"):
+        measure.full_enable(str(tmp_path))

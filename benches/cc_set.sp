@@ -1,0 +1,50 @@
+set-current error at VCTL 0.2 V, 0.5 mA on the low range and 2 mA on the high range
+.include spice/chg_top.spice
+
+VVIN vin 0 {vdd}
+VD18 vdd18 0 {vdd18}
+VRANGE rangesrc 0 0
+RRANGE rangesrc range 1k
+VCTL ctlsrc 0 0.2
+RCTL ctlsrc vctl 10k
+
+* reference raised to 1.5 V puts the cv point at 5.25 V, so the current loop sets the current
+VREF refsrc 0 1.5
+RREF refsrc vref 10k
+RG1 vg1 0 1k
+
+VBATT cellnode 0 {vdd-0.8}
+RCELL bat cellnode 1
+
+XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+
+* detector held in its pulses-present state
+VHOLD xtop.xlink.vb 0 0
+
+.control
+set num_threads=1
+
+* R_SET is read back from the run as V(ISNS) over its own current
+op
+let rset = v(xtop.isns)/@r.xtop.xiset.xrset.rbody[i]
+let low_error = 100*(i(VBATT)/(500*v(vctl)/rset) - 1)
+let low_ma = 1e3*i(VBATT)
+let low_rset = 1e-3*rset
+let low_offset = 1e3*(v(xtop.isns) - v(vctl))
+echo "error_low_pct = $&low_error"
+echo "offset_low_mv = $&low_offset"
+echo "ibat_low_ma = $&low_ma"
+echo "rset_kohm = $&low_rset"
+
+let logic = v(vdd18)
+alter VRANGE dc = $&logic
+op
+let rset = v(xtop.isns)/@r.xtop.xiset.xrset.rbody[i]
+let high_error = 100*(i(VBATT)/(2000*v(vctl)/rset) - 1)
+let high_ma = 1e3*i(VBATT)
+let high_offset = 1e3*(v(xtop.isns) - v(vctl))
+echo "error_high_pct = $&high_error"
+echo "offset_high_mv = $&high_offset"
+echo "ibat_high_ma = $&high_ma"
+.endc
+.end

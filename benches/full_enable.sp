@@ -1,0 +1,35 @@
+full cell at enable on the high range: the pass array must stay off from the first pulse on
+.include spice/chg_top.spice
+
+VVIN rect 0 {vdd}
+RVIN rect vin 1
+VD18 vdd18 0 {vdd18}
+VRANGE rangesrc 0 {vdd18}
+RRANGE rangesrc range 1k
+VCTL ctlsrc 0 1.0
+RCTL ctlsrc vctl 10k
+VREF refsrc 0 1.2
+RREF refsrc vref 10k
+
+* rectifier gate pulses from 2 us
+VG1 gatesrc 0 PULSE(0 {vdd} 2u 2n 2n 34.87n 73.75n)
+RG1 gatesrc vg1 1k
+
+* cell 50 mV above the cv point
+VBATT cellnode 0 4.25
+RCELL bat cellnode 1
+
+XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+
+* current into the cell; the cv divider takes about 1.5 uA from it while the link runs
+.save i(VBATT) v(vg1)
+.control
+set num_threads=1
+tran 2n 80u 0 10n
+let ibat = i(VBATT)
+let vg1 = v(vg1)
+set wr_singlescale
+set wr_vecnames
+wrdata full_enable.dat ibat vg1
+.endc
+.end

@@ -5,7 +5,8 @@ wearable chip that is charged through a weak 13.56 MHz inductive link. A PMOS pa
 matched sense unit carries the charge current from the rectified input VIN to the cell. The
 current is set by VCTL over a 200 kohm resistor, the cv amplifier takes over at 4.20 V, and a
 link detector turns the charger on while the active rectifier's gate pulses run and off within
-about 10 us after they stop. Every block is a hand-written SPICE subcircuit of kit devices.
+about 10 us after they stop. Every block is a hand-written SPICE subcircuit of kit devices, and
+the pass and sense array with its equaliser (chg_core) is drawn by a klayout.db script.
 
 ```
  VIN ──┬───────────────────────────────────────────────┐
@@ -22,80 +23,112 @@ about 10 us after they stop. Every block is a hand-written SPICE subcircuit of k
 
 ## Results
 
-Figures from one `signoff run signoff/charger.toml` on 2026-12-23, which ended SIGNOFF OPEN.
-They come from the schematic of every block (no block is drawn yet) with estimated wire
-capacitances, at the corners of the specification and, where a row asks for it, over 30 mismatch
-samples. The limits are the specification's. Rows marked pending are listed in signoff/pending
-with their reason, and stretch rows gate nothing.
+Figures from the CI run of 2026-12-23 on a clean clone, which ran `signoff run` on both
+configurations: signoff/charger.toml ended SIGNOFF OPEN (every failing item is a pending model
+row) and signoff/chg_core.toml ended SIGNOFF PASS. chg_core is drawn (layout/chg_core.py), and
+every bench of the whole charger simulates its Magic extraction, with the parallel units merged,
+inside the schematic of the other blocks, which carry estimated wire capacitances. The stability
+bench is the one exception: it splits the equaliser loop inside the core, so it runs on the core's
+schematic. Figures are taken at the corners of the specification and, where a row asks for it,
+over 30 mismatch samples. The limits are the specification's. Rows marked pending are listed in
+signoff/pending with their reason, and stretch rows gate nothing.
 
-| row | figure | limit | worst | corners | status |
+| row | figure | limit | worst | corners | source | status |
+|---|---|---|---|---|---|---|
+| charge_typical | charge.cc_error_pct | -5 to 5 % | 0.31 % (tt) | tt | extracted core, schematic rest | met |
+| charge_corners | charge.vbat_cv_v | 4.165 to 4.235 V | 4.2186 V (slow) | tt, slow, fast at 4.5 V | extracted core, schematic rest | met |
+| copy_1ma | copy.error_1ma_pct (3 sigma) | -5 to 5 % | -3.11 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
+| copy_10ma | copy.error_10ma_pct (3 sigma) | -5 to 5 % | -1.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
+| cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1785 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | extracted core, schematic rest | met |
+| cc_headroom | headroom.droop_pct | -5 to 5 % | -0.31 % (slow) | slow | extracted core, schematic rest | met |
+| drain | drain.ibat_na | at most 300 nA | 10.8 nA (fast) | fast | extracted core, schematic rest | met |
+| release | link.release_us | at most 1 us | 0.087 us (tt) | all at 5 V | extracted core, schematic rest | met |
+| pulloff | link.pulloff_us | 2 to 50 us | 6.1 to 13.6 us | all at 5 V | extracted core, schematic rest | met |
+| overhead | overhead.iq_ua | at most 60 uA | 35.4 uA (tt) | tt | extracted core, schematic rest | met |
+| cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 64.4 deg (tt) | all | schematic | met |
+| cv_loop_margin | stability.cv_pm_deg | at least 45 deg | 57.4 deg (slow) | all | schematic | met |
+| equaliser_margin | stability.eq_pm_deg | at least 45 deg | 85.0 deg (fast) | all | schematic | met |
+| bias_startup | startup.settle_us | at most 20 us | 0.82 us (slow) | all | extracted core, schematic rest | met |
+| copy_1ma_stretch | copy.error_1ma_pct (3 sigma) | -3 to 3 % | -3.11 % (slow) | tt, slow, fast | extracted core, schematic rest | missed, stretch |
+| copy_10ma_stretch | copy.error_10ma_pct (3 sigma) | -3 to 3 % | -1.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
+| model_0p5ma, model_10ma | model against transistors | -3 to 3 % | not built | | model | pending |
+
+The project adds rows of its own for the faults found in its design reviews:
+
+| row | figure | limit | worst | source | status |
 |---|---|---|---|---|---|
-| charge_typical | charge.cc_error_pct | -5 to 5 % | 0.52 % (tt) | tt | met |
-| charge_corners | charge.vbat_cv_v | 4.165 to 4.235 V | 4.2190 V (slow) | tt, slow, fast at 4.5 V | met |
-| copy_1ma | copy.error_1ma_pct (3 sigma) | -5 to 5 % | -3.92 % (slow) | tt, slow, fast | met |
-| copy_10ma | copy.error_10ma_pct (3 sigma) | -5 to 5 % | -2.37 % (slow) | tt, slow, fast | met |
-| cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1708 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | met |
-| cc_headroom | headroom.droop_pct | -5 to 5 % | -0.34 % (slow) | slow | met |
-| drain | drain.ibat_na | at most 300 nA | 10.4 nA (fast) | fast | met |
-| release | link.release_us | at most 1 us | 0.0034 us (slow) | all at 5 V | met |
-| pulloff | link.pulloff_us | 2 to 50 us | 6.1 to 13.7 us | all at 5 V | met |
-| overhead | overhead.iq_ua | at most 60 uA | 35.4 uA (tt) | tt | met |
-| cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 71.6 deg (tt) | all | met |
-| cv_loop_margin | stability.cv_pm_deg | at least 45 deg | 68.0 deg (slow) | all | met |
-| equaliser_margin | stability.eq_pm_deg | at least 45 deg | 83.2 deg (fast) | all | met |
-| bias_startup | startup.settle_us | at most 20 us | 0 us, settled before the ramp ends | all | met |
-| copy_1ma_stretch | copy.error_1ma_pct (3 sigma) | -3 to 3 % | -3.92 % (slow) | tt, slow, fast | missed, stretch |
-| copy_10ma_stretch | copy.error_10ma_pct (3 sigma) | -3 to 3 % | -2.37 % (slow) | tt, slow, fast | met, stretch |
-| model_0p5ma, model_10ma | model against transistors | -3 to 3 % | not built | | pending |
+| copy_cv_margin | VCVL above VCTL in the copy runs | at least 0.1 V | 0.34 V (slow) | extracted core, schematic rest | met |
+| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 62.8 nA (fast) | extracted core, schematic rest | met |
+| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 154 nA (fast) | extracted core, schematic rest | met |
+| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V, and input cut at 10 mA | at most 0.3 V | 0.236 V (tt, input cut) | extracted core, schematic rest | met |
+| drain_gate | pass gates below BAT with VIN at 0 V | at most 100 mV | 0.001 mV (fast) | extracted core, schematic rest | met |
+| drain_sweep | cell current over a steady VIN from 0 V to the 4.2 V cell, link off | at most 300 nA | 95.1 nA (fast) | extracted core, schematic rest | met |
+| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.31 % (slow) | extracted core, schematic rest | met |
+| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.52 % (slow) | extracted core, schematic rest | met |
+| full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.016 uA (fast, 30 samples) | extracted core, schematic rest | met |
+| full_cell_enable | mean cell current after enable, cell at 4.25 V, high range | -5 to 1 uA | -0.05 to -1.67 uA | extracted core, schematic rest | met |
+| charge_cc_time | cc after the current settles | at least 20 us | 106 us (tt) | extracted core, schematic rest | met |
+| charge_cv_time | cv before the pulses stop | at least 20 us | 54 us (slow, 4.5 V) | extracted core, schematic rest | met |
 
-The project adds rows of its own for the faults found in the design review:
+The set-current rows have little margin: the same 30 samples drawn over the schematic core read
+up to 6.2 % at the slow corner (see the design notes).
 
-| row | figure | limit | worst | status |
+The drawn core has its own configuration, signoff/chg_core.toml:
+
+| item | figure | limit | result | source |
 |---|---|---|---|---|
-| copy_cv_margin | VCVL above VCTL in the copy runs | at least 0.1 V | 0.45 V (slow) | met |
-| reverse_static | cell current into VIN, VIN 3.6 V, BAT 4.0 V, pulses | at most 1000 nA | 244 nA (fast) | met |
-| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 319 nA (fast) | met |
-| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V | at most 0.3 V | 0.122 V (fast) | met |
-| drain_gate | pass gates below BAT with VIN at 0 V | at most 100 mV | 0.001 mV (fast) | met |
-| full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.016 uA (fast, 30 samples) | met |
-| charge_cc_time | cc after the current settles | at least 20 us | 105 us (tt) | met |
-| charge_cv_time | cv before the pulses stop | at least 20 us | 55 us (slow, 4.5 V) | met |
+| drc | KLayout and Magic rule decks | no error | none | layout |
+| lvs | layout against spice/chg_core.spice | match | 21 devices and 8 ports match | layout |
+| core_copy_10ma | core alone at 10 mA, gates driven through a resistance (3 sigma) | -5 to 5 % | -1.93 % (slow) | extracted |
+| chg_core.area_um2 | core area | at most 100,000 um2 | 92,407 um2 | layout |
+| faults | sense gate drawn 6.5 um long; sense unit 3.15 um wide in the schematic | caught | both caught by lvs | layout |
 
 ## Use
 
     make charge     # the charge bench at the typical corner, prints its figures
-    make test       # the project's own tests, then signoff run on every configuration in signoff/
+    make test       # the project's own tests, the chg_core layout, then signoff run on every configuration in signoff/
 
-The project needs `signoff`, the sign-off command of this design flow, with ngspice and the
-SKY130 kit under PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that every failing item is on the pending list. CI
-(.ci/run) installs pytest and calls `make test`.
+The project needs `signoff`, the sign-off command of this design flow, with ngspice, KLayout's
+Python module ($PYTHON_EXE), Magic, Netgen and the SKY130 kit under PDK_ROOT. The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list. The make targets install the Python packages they import
+(pytest, numpy, and matplotlib for the plots) when they are missing, and CI (.ci/run) calls
+`make test`.
 
-Other targets: `make sim-BENCH CORNER=slow` runs one bench at one corner, `make plots` redraws
-the datasheet plots from typical-corner runs, and `make divider-run` repeats the cv bench on a
-copy whose divider ratio is raised by about 2%.
+Other targets: `make layout` draws build/gds/chg_core.gds, extracts it and writes the merged
+netlist and the layout plot, `make sim-BENCH CORNER=slow` runs one bench at one corner,
+`make plots` redraws the datasheet plots from typical-corner runs, `make crossings` runs each
+block's shortest bench at the crossings outside the three corners (results in the design notes),
+and `make divider-run` repeats the cv bench on a copy whose divider ratio is raised by about 2%.
 
 ## Run time
 
-Wall time of one `signoff sim` of each bench at the typical corner without mismatch, measured
-on the design machine (8 cores, one thread per ngspice run) while other runs shared the cores.
+Wall time of each bench at the typical corner (the drain benches at the fast corner) inside the CI
+run of 2026-12-23 on the design machine, where eight ngspice runs of one thread each shared the 8
+cores. A bench alone runs faster.
 
 | bench | analysis | one run |
 |---|---|---|
-| copy | two operating points, both ranges | 2 s |
-| cv | sweep of the battery source, coarse then fine | 20 s |
-| headroom | two operating points | 2 s |
+| copy | operating points, both ranges at exact currents | 5 s |
+| cc_set | two operating points | 1 s |
+| cv | sweep of the battery source, coarse then fine | 19 s |
+| headroom | operating points at exact current and headroom | 5 s |
 | overhead | transient, 20 us | 3 s |
-| drain | transient, input pulled to 0 V, 250 us | 7 s |
+| drain | transient, input pulled to 0 V, 250 us | 17 s |
+| drain_sweep | transient, input staircase up to the cell and back | 10 s |
 | full | operating point | 1 s |
-| stability | 28 AC analyses, 14 loop cases | 11 s |
-| startup | transient, 100 us ramp with pulses | 52 s |
-| link | transient, pulses on, off and on, 250 us | 32 s |
-| charge | transient, link on, cc, cv, link off, 305 us | 100 to 130 s |
-| reverse | transient, pulses with the input below the cell | 81 s |
-| well | two transients, input ramped 0 to 5.5 to 0 V | 12 s |
+| full_enable | transient, enable with a full cell, 80 us | 75 s |
+| stability | 28 AC analyses, 14 loop cases | 19 s |
+| startup | transient, 100 us ramp, re-enable after 115 us off | 203 s |
+| link | transient, pulses on, off and on, 250 us | 84 s |
+| charge | transient, link on, cc, cv, link off, 305 us | 261 s |
+| reverse | transient, pulses with the input below the cell, 255 us | 238 s |
+| well | two input ramps, then an input cut at 10 mA with pulses | 265 s |
 
-The whole `signoff run`, with its mismatch samples at every corner, took 538 s on the same machine.
+In that run `signoff run signoff/charger.toml` took 1574 s in its spec check and `signoff run
+signoff/chg_core.toml` (DRC, LVS, extraction, 90 mismatch runs of the core and both faults)
+about 170 s. The whole CI run took 1714 s (28.6 minutes), close to the 30 minutes that CI
+aims at on 8 cores; the long transients (well, charge, reverse, startup) set it.
 
 ## Documents
 
