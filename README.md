@@ -103,32 +103,34 @@ and `make divider-run` repeats the cv bench on a copy whose divider ratio is rai
 
 ## Run time
 
-Wall time of each bench at the typical corner (the drain benches at the fast corner) inside the CI
-run of 2026-12-23 on the design machine, where eight ngspice runs of one thread each shared the 8
-cores. A bench alone runs faster.
+Wall time of each bench at the typical corner (the drain benches at the fast corner, headroom at
+the slow one) inside the CI run of 2026-12-23 on a clean clone of the committed tree, taken from
+the times its run folders were written, where up to eight ngspice runs of one thread each shared
+the 8 cores. A bench alone runs faster. An earlier run on the same day, on a busier machine, took
+about twice as long for each bench.
 
 | bench | analysis | one run |
 |---|---|---|
-| copy | operating points, both ranges at exact currents | 5 s |
+| copy | operating points, both ranges at exact currents | 3 s |
 | cc_set | two operating points | 1 s |
-| cv | sweep of the battery source, coarse then fine | 19 s |
-| headroom | operating points at exact current and headroom | 5 s |
-| overhead | transient, 20 us | 3 s |
-| drain | transient, input pulled to 0 V, 250 us | 17 s |
-| drain_sweep | transient, input staircase up to the cell and back | 10 s |
+| cv | sweep of the battery source, coarse then fine | 18 s |
+| headroom | operating points at exact current and headroom | 3 s |
+| overhead | transient, 20 us | 2 s |
+| drain | transient, input pulled to 0 V, 250 us | 9 s |
+| drain_sweep | transient, input staircase up to the cell and back | 6 s |
 | full | operating point | 1 s |
-| full_enable | transient, enable with a full cell, 80 us | 75 s |
-| stability | 28 AC analyses, 14 loop cases | 19 s |
-| startup | transient, 100 us ramp, re-enable after 115 us off | 203 s |
-| link | transient, pulses on, off and on, 250 us | 84 s |
-| charge | transient, link on, cc, cv, link off, 305 us | 261 s |
-| reverse | transient, pulses with the input below the cell, 255 us | 238 s |
-| well | two input ramps, then an input cut at 10 mA with pulses | 265 s |
+| full_enable | transient, enable with a full cell, 80 us | 33 s |
+| stability | 28 AC analyses, 14 loop cases | 11 s |
+| startup | transient, 100 us ramp, re-enable after 115 us off | 91 s |
+| link | transient, pulses on, off and on, 250 us | 40 s |
+| charge | transient, link on, cc, cv, link off, 305 us | 128 s |
+| reverse | transient, pulses with the input below the cell, 255 us | 112 s |
+| well | two input ramps, then an input cut at 10 mA with pulses | 130 s |
 
-In that run `signoff run signoff/charger.toml` took 1574 s in its spec check and `signoff run
+In that run `signoff run signoff/charger.toml` took 680 s in its spec check and `signoff run
 signoff/chg_core.toml` (DRC, LVS, extraction, 90 mismatch runs of the core and both faults)
-about 170 s. The whole CI run took 1714 s (28.6 minutes), close to the 30 minutes that CI
-aims at on 8 cores; the long transients (well, charge, reverse, startup) set it.
+about 100 s. The whole CI run took 758 s (12.6 minutes), under the 30 minutes that CI aims at on
+8 cores; the long transients (well, charge, reverse, startup) set it.
 
 ## Documents
 
