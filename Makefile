@@ -1,13 +1,14 @@
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+MERGED := build/extracted/chg_core_merged.spice
 
 # python packages are installed on first use, so a fresh machine needs no set-up step
 need = @$(PYTHON) -c 'import $(1)' 2>/dev/null || $(PYTHON) -m pip install --quiet $(1)
 
 .PHONY: charge test unit signoff sim-% plots model-params characteristics divider-run crossings clean
 
-charge:
+charge: $(MERGED)
 	signoff sim signoff/charger.toml charge --corner tt
 
 unit:
@@ -15,17 +16,17 @@ unit:
 	$(call need,pytest)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(MERGED)
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
 
 test: unit layout signoff
 
-sim-%:
+sim-%: $(MERGED)
 	signoff sim signoff/charger.toml $* --corner $(or $(CORNER),tt)
 
 # datasheet plots, from typical-corner runs, the copy runs over mismatch and the model's charge run
-plots:
+plots: $(MERGED)
 	$(call need,numpy)
 	$(call need,matplotlib)
 	$(call need,pytest)
@@ -36,7 +37,7 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # the model's parameters at the typical corner, copied in as a test input of the model's benches
-model-params:
+model-params: $(MERGED)
 	signoff sim signoff/charger.toml model --corner tt --out build/model-params
 	{ cat build/model-params/spec/model/tt/chg_model.params; \
 	  echo "# copied into tests/cases by make model-params"; } > tests/cases/model_params_tt.txt
@@ -47,7 +48,7 @@ characteristics:
 
 # each block's shortest bench at the crossings outside the signed corners; kept out of CI
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
-crossings: layout
+crossings: $(MERGED)
 	signoff sim signoff/crossings/crossings.toml copy cc_set drain link stability startup well \
 		--corner $(CROSSINGS) --samples 0 -j $(or $(JOBS),4) --out build/crossings
 	@# the cv point needs an input of at least 4.5 V, above the 3.6 V of three crossings
@@ -59,12 +60,14 @@ divider-run:
 	rm -rf build/divider && mkdir -p build/divider
 	git ls-files | tar -cf - -T - | tar -xf - -C build/divider
 	cd build/divider && patch -p1 < tests/cases/divider_ratio_2pct.patch
+	$(MAKE) -C build/divider layout
 	cd build/divider && signoff sim signoff/charger.toml cv --corner tt --samples 0
 
 # chg_core layout, its extraction, the merged netlist that the sign-off simulates, and its plot
-LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT_PYTHON = $(PYTHON_EXE)
 .PHONY: layout
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that has the klayout module" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/chg_core.py build/gds/chg_core.gds
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/chg_core.gds doc/plots/chg_core_layout.png
 	rm -f build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
@@ -76,3 +79,8 @@ layout:
 
 clean:
 	rm -rf build spec
+
+# every bench of the charger simulates the merged extraction, so it is made first when missing or older than its sources
+$(MERGED): layout/chg_core.py layout/merge_units.py spice/chg_core.spice signoff/chg_core.toml
+	$(MAKE) layout
+	@test -f $@ || { echo "make layout wrote no $@: the layout does not match its schematic" >&2; exit 1; }

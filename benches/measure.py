@@ -374,9 +374,38 @@ def full_enable(folder):
             "peak_ua": 1e6 * float(np.max(mean[after]))}
 
 
+def range_loss(folder):
+    """Return to the low range after VDD18 is lost while charging on the high range."""
+    table = read_table(os.path.join(folder, "range.dat"))
+    time = column(table, "time")
+    current = column(table, "ibat")
+    supply = column(table, "vdd18")
+    good = column(table, "vddok")
+    drop = crossing(time, supply, 0.5 * float(supply[0]), "fall")
+    if time[-1] - drop < 10e-6:
+        raise MeasureError("the run ends less than 10 us after the supply falls")
+    before = window_mean(time, current, drop - 5e-6, drop)
+    after = window_mean(time, current, time[-1] - 5e-6, time[-1])
+    low = before * 500 / 2000
+    if before < 5e-3:
+        raise MeasureError(f"{1e3 * before:.3g} mA before the supply falls, not charging on the high range")
+    if after < 0.75 * low:
+        raise MeasureError(f"{1e3 * after:.3g} mA after the supply falls, below the low range's {1e3 * low:.3g} mA")
+    high = np.nonzero((time >= drop) & (current > 1.2 * low))[0]
+    if len(high) == 0:
+        back = 0.0
+    elif high[-1] + 1 < len(time):
+        back = float(time[high[-1] + 1] - drop)
+    else:
+        back = float(time[-1] - drop)
+    level = 0.5 * float(np.max(good[time <= drop]))
+    return {"vdd18_loss_us": 1e6 * back, "ibat_before_ma": 1e3 * before, "ibat_after_ma": 1e3 * after,
+            "vddok_fall_us": 1e6 * (crossing(time, good, level, "fall", after=drop) - drop)}
+
+
 BENCHES = {"charge": charge, "stability": stability, "link": link, "startup": startup, "cv": cv,
            "reverse": reverse, "well": well,
-           "full_enable": full_enable, "drain_sweep": drain_sweep}
+           "full_enable": full_enable, "drain_sweep": drain_sweep, "range": range_loss}
 
 
 def main(argv=None):

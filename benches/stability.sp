@@ -6,7 +6,7 @@ loop gain of the current, cv and drain-equalising loops
 XWELL vin bat vhi rev 0 chg_well
 XLINK vin vhi vg1 vleak rev en enb load_cc gb 0 chg_link
 XBIAS vin en ibeq ibcc ibcv vleak 0 chg_bias
-XRANGE vdd18 range en load_cc gb vhi 0 chg_range
+XRANGE vin vdd18 range en vleak vddok load_cc gb vhi 0 chg_range
 XARRAY vin bat vhi load_cc gb isns load_eq sense 0 chg_core_array
 XEQ vin bat sense drive_eq ibeq 0 chg_core_eq
 XISET vin vhi isns vctl load_cv drive_cc ibcc en enb 0 chg_iset

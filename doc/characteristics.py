@@ -24,8 +24,8 @@ ROWS = [
      "cc_set", "error_low_pct", "%", EXTRACTED, "cc_set_error_0p5ma"),
     ("Set-current error, high range", "Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V, R_SET as simulated",
      "cc_set", "error_high_pct", "%", EXTRACTED, "cc_set_error_2ma"),
-    ("Copy error at 1 mA", "low range, 0.8 V headroom", "copy", "error_1ma_pct", "%", EXTRACTED, "copy_1ma"),
-    ("Copy error at 10 mA", "high range, 0.8 V headroom", "copy", "error_10ma_pct", "%", EXTRACTED,
+    ("Copy error at 1 mA", "1 mA, low range, 0.8 V headroom", "copy", "error_1ma_pct", "%", EXTRACTED, "copy_1ma"),
+    ("Copy error at 10 mA", "10 mA, high range, 0.8 V headroom", "copy", "error_10ma_pct", "%", EXTRACTED,
      "copy_10ma"),
     ("cv point", "1 mA crossing, low range limited to 2 mA, VIN 4.5 and 5.5 V", "cv", "vbat_v", "V",
      EXTRACTED, "cv"),
@@ -119,15 +119,15 @@ def runs(spec, bench):
     return found
 
 
-def summary(spec, bench, figure, only=None, conditions=None):
-    """Least, typical and greatest value over the runs at the corners in only and, with conditions
+def summary(spec, bench, figure, only=None, held=None):
+    """Least, typical and greatest value over the runs at the corners in only and, with held
     True or False, only the runs with or without a condition such as an input voltage. Typical is
     the mean of the nominal runs at tt, or of the tt samples where the bench has no nominal run."""
     values, nominal, tt_samples, corners, samples = [], [], [], set(), 0
     for corner, sample, figures, at in runs(spec, bench):
         if only is not None and corner not in only:
             continue
-        if conditions is not None and bool(at) != conditions:
+        if held is not None and bool(at) != held:
             continue
         if figure not in figures:
             raise CharacteristicsError(f"{spec}/{bench}: a run at {corner} printed no {figure}")
@@ -189,15 +189,17 @@ def table(spec, origin, bounds):
              "   * - Parameter", "     - Conditions", "     - Limit", "     - Min", "     - Typ", "     - Max",
              "     - Unit", "     - Runs", "     - Source"]
     for parameter, conditions, bench, figure, unit, source, row in ROWS:
-        only, conditions = None, None
+        if not isinstance(conditions, str) or not conditions.strip():
+            raise CharacteristicsError(f"{parameter}: no conditions text")
+        only, held = None, None
         if row is None:
             limit = "reported"
         elif row in bounds:
             limit = limit_text(bounds[row])
-            only, conditions = bounds[row][2], bounds[row][3]
+            only, held = bounds[row][2], bounds[row][3]
         else:
             raise CharacteristicsError(f"no row {row} in the configuration")
-        result = summary(spec, bench, figure, only, conditions)
+        result = summary(spec, bench, figure, only, held)
         where = ", ".join(result["corners"])
         if result["samples"]:
             where += f", {result['samples']} sample runs"

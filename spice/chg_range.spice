@@ -1,8 +1,18 @@
-.subckt chg_range VDD18 RANGE EN GA GB VHI GND
+.subckt chg_range VIN VDD18 RANGE EN VLEAK VDDOK GA GB VHI GND
 
 * range input on the logic supply
 XIP rangeb RANGE VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XIN rangeb RANGE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2
+
+* vdd18 detector
+* It runs from VIN on the bias mirror while EN is high, so it draws nothing from the cell and
+* nothing while the charger is off. absent is high while VDD18 lies below about 1.3 V.
+XDP absent VLEAK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5 $ one bias unit, about 1 uA
+XDR absent EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XDN absent VDD18 foot GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, trips at 1.25 to 1.33 V against 1 uA
+XDE foot EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XOP VDDOK absent VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XON VDDOK absent GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * level shifter to the well rail
 XLPA high low VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, overpowered from 1.62 V
@@ -12,6 +22,10 @@ XLNB high low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1 mult=1 ad=0.21
 
 * low range whenever rangeb is up
 XLN1 high rangeb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
+
+* low range while VDD18 is absent
+* The level shifter alone would hold the high range through a lost VDD18 until EN next falls.
+XLNV high absent GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
 
 * high range only with the logic supply present, RANGE high and the charger on
 * The logic supply is the gate and rangeb the source, so that a missing supply or a floating RANGE

@@ -3,7 +3,7 @@
 XWELL VIN BAT vhi rev GND chg_well
 XLINK VIN vhi VG1 vleak rev en enb ga gb GND chg_link
 XBIAS VIN en ibeq ibcc ibcv vleak GND chg_bias
-XRANGE VDD18 RANGE en ga gb vhi GND chg_range
+XRANGE VIN VDD18 RANGE en vleak vddok ga gb vhi GND chg_range
 XCORE VIN BAT vhi ga gb isns ibeq GND chg_core
 XISET VIN vhi isns VCTL vcvl ga ibcc en enb GND chg_iset
 XCV VIN BAT VREF vcvl ibcv en GND chg_cv

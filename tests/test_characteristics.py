@@ -141,9 +141,9 @@ def test_summary_keeps_to_runs_with_or_without_conditions(tmp_path):
     run_folder(tmp_path, "charge", "tt", "vbat_cv_v = 4.216\n")
     run_folder(tmp_path, "charge", "tt_vdd_4.5", "vbat_cv_v = 4.212\n")
     run_folder(tmp_path, "charge", "slow_vdd_4.5", "vbat_cv_v = 4.219\n")
-    plain = characteristics.summary(str(tmp_path), "charge", "vbat_cv_v", conditions=False)
+    plain = characteristics.summary(str(tmp_path), "charge", "vbat_cv_v", held=False)
     assert (plain["min"], plain["max"]) == (4.216, 4.216)
-    held = characteristics.summary(str(tmp_path), "charge", "vbat_cv_v", conditions=True)
+    held = characteristics.summary(str(tmp_path), "charge", "vbat_cv_v", held=True)
     assert (held["min"], held["typ"], held["max"]) == (4.212, 4.212, 4.219)
 
 
@@ -152,3 +152,45 @@ def test_typical_from_tt_samples_without_a_nominal_run(tmp_path):
     run_folder(tmp_path, "cc_set", "tt_sample_2", "error_low_pct = 2.0\n")
     run_folder(tmp_path, "cc_set", "slow_sample_1", "error_low_pct = 4.0\n")
     assert characteristics.summary(str(tmp_path), "cc_set", "error_low_pct")["typ"] == pytest.approx(1.5)
+
+
+def table_cells(text, heading):
+    """The cells of one column of a generated list-table, by the column's heading."""
+    rows, row = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            row = [line[len("   * - "):]]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[len("     - "):])
+    column = rows[0].index(heading)
+    return [row[column] for row in rows[1:]]
+
+
+def every_row_run(spec):
+    bounds = {}
+    for _, _, bench, figure, _, _, row in characteristics.ROWS:
+        for corner in ("tt", "slow", "fast"):
+            folder = spec / bench / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            with open(folder / "run.log", "a") as handle:
+                handle.write(f"{figure} = 1.5\n")
+        if row is not None:
+            bounds[row] = (None, 2.0, None, False)
+    return bounds
+
+
+def test_conditions_column_holds_each_rows_conditions(tmp_path):
+    bounds = every_row_run(tmp_path)
+    text = characteristics.table(str(tmp_path), "a test run", bounds)
+    cells = table_cells(text, "Conditions")
+    assert cells == [conditions for _, conditions, *_ in characteristics.ROWS]
+    assert not any(cell in ("True", "False", "None", "") for cell in cells)
+
+
+def test_row_without_conditions_fails(tmp_path, monkeypatch):
+    bounds = every_row_run(tmp_path)
+    rows = [("Overhead", None) + characteristics.ROWS[0][2:]] + characteristics.ROWS[1:]
+    monkeypatch.setattr(characteristics, "ROWS", rows)
+    with pytest.raises(characteristics.CharacteristicsError, match="no conditions"):
+        characteristics.table(str(tmp_path), "a test run", bounds)

@@ -568,3 +568,54 @@ def test_full_enable_short_run(tmp_path):
 def test_full_enable_missing_table(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such table"):
         measure.full_enable(str(tmp_path))
+
+
+# range: loss of the logic supply
+
+def range_table(path, settle, final=2.5e-3, end=90e-6):
+    """10 mA until the supply falls at 70 us, then an exponential approach to final with time
+    constant settle; VDDOK falls 20 ns after the supply."""
+    time = np.linspace(0, end, 90001)
+    supply = np.where(time < 70e-6, 1.8, np.where(time < 70.1e-6, 1.8 * (70.1e-6 - time) / 0.1e-6, 0.0))
+    after = np.clip(time - 70.05e-6, 0, None)
+    current = np.where(time < 70.05e-6, 10e-3, final + (10e-3 - final) * np.exp(-after / settle))
+    good = np.where(time < 70.07e-6, 5.0, 0.0)
+    write_table(path / "range.dat", {"time": time, "ibat": current, "vdd18": supply, "vddok": good})
+
+
+def test_range_known_settling(tmp_path):
+    # 10 mA falls towards 2.5 mA with 1 us; it passes 3 mA after ln(7.5/0.5) = 2.708 us
+    range_table(tmp_path, 1e-6)
+    figures = measure.range_loss(str(tmp_path))
+    assert figures["vdd18_loss_us"] == pytest.approx(math.log(15), abs=0.01)
+    assert figures["ibat_before_ma"] == pytest.approx(10, rel=1e-6)
+    assert figures["ibat_after_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["vddok_fall_us"] == pytest.approx(0.02, abs=0.002)
+
+
+def test_range_slow_return_is_longer(tmp_path):
+    range_table(tmp_path, 2e-6)
+    assert measure.range_loss(str(tmp_path))["vdd18_loss_us"] == pytest.approx(2 * math.log(15), abs=0.01)
+
+
+def test_range_kept_high_reads_the_whole_run(tmp_path):
+    range_table(tmp_path, 1e-6, final=10e-3)
+    assert measure.range_loss(str(tmp_path))["vdd18_loss_us"] >= 19.9
+
+
+def test_range_current_lost_fails(tmp_path):
+    # a charger that turns off is not back on the low range
+    range_table(tmp_path, 1e-6, final=0.0)
+    with pytest.raises(measure.MeasureError, match="below the low range"):
+        measure.range_loss(str(tmp_path))
+
+
+def test_range_short_run_fails(tmp_path):
+    range_table(tmp_path, 1e-6, end=75e-6)
+    with pytest.raises(measure.MeasureError, match="less than 10 us"):
+        measure.range_loss(str(tmp_path))
+
+
+def test_range_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such table"):
+        measure.range_loss(str(tmp_path))

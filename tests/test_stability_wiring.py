@@ -138,7 +138,8 @@ def test_changed_size_is_found():
 
 def test_load_pin_on_drive_side_is_found():
     bench = read("benches/stability.sp").replace(
-        "XRANGE vdd18 range en load_cc gb vhi 0 chg_range", "XRANGE vdd18 range en drive_cc gb vhi 0 chg_range")
+        "XRANGE vin vdd18 range en vleak vddok load_cc gb vhi 0 chg_range",
+        "XRANGE vin vdd18 range en vleak vddok drive_cc gb vhi 0 chg_range")
     problems = compare(read("spice/chg_top.spice"), read("spice/chg_core.spice"), bench)
     assert any("drive side" in problem for problem in problems)
 
