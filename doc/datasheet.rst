@@ -80,8 +80,12 @@ VIN at 0 V the cell only reaches devices in the VHI well, which is held at the h
 BAT.
 
 On the high range the range switch joins GB to GA. On the low range, and whenever VDD18 is
-absent, GB is held at VHI. If VDD18 is lost while the charger runs on the high range, the high
-range holds until EN next falls.
+absent, GB is held at VHI. A VDD18 detector in chg_range, which runs from VIN on the bias while
+EN is high and draws nothing from the cell, asserts VDDOK while VDD18 lies above about 1.3 V
+(1.25 to 1.33 V over the corners, schematic). When VDD18 is lost while the charger runs on the
+high range, the detector returns the range to low, and the current falls to a quarter within
+0.1 us of VDD18 falling through half its value (range bench, every corner). VDDOK is an internal
+signal for the level shifters of the charge cycle.
 
 Operating conditions
 --------------------
