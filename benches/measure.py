@@ -375,32 +375,35 @@ def full_enable(folder):
 
 
 def range_loss(folder):
-    """Return to the low range after VDD18 is lost while charging on the high range."""
+    """Return to the low range within 20 us of VDD18 being lost while charging on the high range,
+    and the VDD18 level at which VDDOK rises again on the slow ramp that follows."""
     table = read_table(os.path.join(folder, "range.dat"))
     time = column(table, "time")
     current = column(table, "ibat")
     supply = column(table, "vdd18")
     good = column(table, "vddok")
     drop = crossing(time, supply, 0.5 * float(supply[0]), "fall")
-    if time[-1] - drop < 10e-6:
-        raise MeasureError("the run ends less than 10 us after the supply falls")
+    end = drop + 20e-6
+    if time[-1] < end:
+        raise MeasureError("the run ends less than 20 us after the supply falls")
     before = window_mean(time, current, drop - 5e-6, drop)
-    after = window_mean(time, current, time[-1] - 5e-6, time[-1])
+    after = window_mean(time, current, end - 5e-6, end)
     low = before * 500 / 2000
     if before < 5e-3:
         raise MeasureError(f"{1e3 * before:.3g} mA before the supply falls, not charging on the high range")
     if after < 0.75 * low:
         raise MeasureError(f"{1e3 * after:.3g} mA after the supply falls, below the low range's {1e3 * low:.3g} mA")
-    high = np.nonzero((time >= drop) & (current > 1.2 * low))[0]
+    window = (time >= drop) & (time <= end)
+    high = np.nonzero(window & (current > 1.2 * low))[0]
     if len(high) == 0:
         back = 0.0
-    elif high[-1] + 1 < len(time):
-        back = float(time[high[-1] + 1] - drop)
     else:
-        back = float(time[-1] - drop)
+        back = float(min(time[high[-1] + 1], end) - drop)
     level = 0.5 * float(np.max(good[time <= drop]))
+    fall = crossing(time, good, level, "fall", after=drop)
+    rise = crossing(time, good, level, "rise", after=end)
     return {"vdd18_loss_us": 1e6 * back, "ibat_before_ma": 1e3 * before, "ibat_after_ma": 1e3 * after,
-            "vddok_fall_us": 1e6 * (crossing(time, good, level, "fall", after=drop) - drop)}
+            "vddok_fall_us": 1e6 * (fall - drop), "vddok_on_v": float(np.interp(rise, time, supply))}
 
 
 BENCHES = {"charge": charge, "stability": stability, "link": link, "startup": startup, "cv": cv,

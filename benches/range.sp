@@ -10,9 +10,10 @@ loss of the logic supply while charging at 10 mA on the high range
 VVIN rect 0 {vdd}
 RVIN rect vin 1
 
-* VDD18 and RANGE fall to 0 V in 100 ns at 70 us
-VD18 vdd18 0 PWL(0 {vdd18} 70u {vdd18} 70.1u 0)
-VRANGE rangesrc 0 PWL(0 {vdd18} 70u {vdd18} 70.1u 0)
+* VDD18 and RANGE fall to 0 V in 100 ns at 70 us, then ramp back over 20 us from 90 us, which
+* gives the detector's threshold
+VD18 vdd18 0 PWL(0 {vdd18} 70u {vdd18} 70.1u 0 90u 0 110u {vdd18})
+VRANGE rangesrc 0 PWL(0 {vdd18} 70u {vdd18} 70.1u 0 90u 0 110u {vdd18})
 RRANGE rangesrc range 1k
 
 VCTL ctlsrc 0 1.0
@@ -40,7 +41,7 @@ let found = 10m*@r.xtop.xiset.xrset.rbody[resistance]/2000
 echo "vctl_v = $&found"
 alter VCTL dc = $&found
 
-tran 2n 90u 0 10n
+tran 2n 115u 0 10n
 let ibat = i(VAM)
 let vdd18 = v(vdd18)
 let vddok = v(xtop.vddok)

@@ -82,9 +82,10 @@ BAT.
 On the high range the range switch joins GB to GA. On the low range, and whenever VDD18 is
 absent, GB is held at VHI. A VDD18 detector in chg_range, which runs from VIN on the bias while
 EN is high and draws nothing from the cell, asserts VDDOK while VDD18 lies above about 1.3 V
-(1.25 to 1.33 V over the corners, schematic). When VDD18 is lost while the charger runs on the
-high range, the detector returns the range to low, and the current falls to a quarter within
-0.1 us of VDD18 falling through half its value (range bench, every corner). VDDOK is an internal
+(1.29 to 1.31 V on the slow VDD18 ramp of the range bench at the three corners). When VDD18 is
+lost while the charger runs on the high range, the detector returns the range to low, and the
+current falls to a quarter within 0.1 us of VDD18 falling through half its value (range bench,
+row range_vdd18_loss). VDDOK is an internal
 signal for the level shifters of the charge cycle.
 
 Operating conditions

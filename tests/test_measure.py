@@ -572,14 +572,15 @@ def test_full_enable_missing_table(tmp_path):
 
 # range: loss of the logic supply
 
-def range_table(path, settle, final=2.5e-3, end=90e-6):
+def range_table(path, settle, final=2.5e-3, end=115e-6):
     """10 mA until the supply falls at 70 us, then an exponential approach to final with time
-    constant settle; VDDOK falls 20 ns after the supply."""
-    time = np.linspace(0, end, 90001)
-    supply = np.where(time < 70e-6, 1.8, np.where(time < 70.1e-6, 1.8 * (70.1e-6 - time) / 0.1e-6, 0.0))
+    constant settle; VDDOK falls 20 ns after the supply, and rises again at 1.2 V of the ramp
+    from 0 V at 90 us to 1.8 V at 110 us."""
+    time = np.linspace(0, end, 115001)
+    supply = np.interp(time, [0, 70e-6, 70.1e-6, 90e-6, 110e-6, 200e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
     after = np.clip(time - 70.05e-6, 0, None)
     current = np.where(time < 70.05e-6, 10e-3, final + (10e-3 - final) * np.exp(-after / settle))
-    good = np.where(time < 70.07e-6, 5.0, 0.0)
+    good = np.where((time < 70.07e-6) | (time > 90e-6 + 20e-6 * 1.2 / 1.8), 5.0, 0.0)
     write_table(path / "range.dat", {"time": time, "ibat": current, "vdd18": supply, "vddok": good})
 
 
@@ -591,6 +592,7 @@ def test_range_known_settling(tmp_path):
     assert figures["ibat_before_ma"] == pytest.approx(10, rel=1e-6)
     assert figures["ibat_after_ma"] == pytest.approx(2.5, rel=1e-3)
     assert figures["vddok_fall_us"] == pytest.approx(0.02, abs=0.002)
+    assert figures["vddok_on_v"] == pytest.approx(1.2, abs=0.005)
 
 
 def test_range_slow_return_is_longer(tmp_path):
@@ -598,9 +600,9 @@ def test_range_slow_return_is_longer(tmp_path):
     assert measure.range_loss(str(tmp_path))["vdd18_loss_us"] == pytest.approx(2 * math.log(15), abs=0.01)
 
 
-def test_range_kept_high_reads_the_whole_run(tmp_path):
+def test_range_kept_high_reads_the_whole_window(tmp_path):
     range_table(tmp_path, 1e-6, final=10e-3)
-    assert measure.range_loss(str(tmp_path))["vdd18_loss_us"] >= 19.9
+    assert measure.range_loss(str(tmp_path))["vdd18_loss_us"] == pytest.approx(20, abs=0.01)
 
 
 def test_range_current_lost_fails(tmp_path):
@@ -611,8 +613,8 @@ def test_range_current_lost_fails(tmp_path):
 
 
 def test_range_short_run_fails(tmp_path):
-    range_table(tmp_path, 1e-6, end=75e-6)
-    with pytest.raises(measure.MeasureError, match="less than 10 us"):
+    range_table(tmp_path, 1e-6, end=85e-6)
+    with pytest.raises(measure.MeasureError, match="less than 20 us"):
         measure.range_loss(str(tmp_path))
 
 
