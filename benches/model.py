@@ -15,6 +15,7 @@ import measure  # noqa: E402
 from measure import MeasureError, column, crossing, read_table  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
 SOURCES = ["model/chg_model.sv", "benches/model_point.sv"]
 
 # comparison points: current, RANGE, design ratio
@@ -32,316 +33,57 @@ CV_SPAN = (0.3, 0.9)
 NOMINAL_VCTL = 0.2
 NOMINAL_RSET = 200e3
 
+# full cell and taper on the high range at 10 mA, with an input that lies above a full cell
+# at every corner
+CELL_INPUT_MIN = 4.5
+FULL_CELL = 4.25
+TAPER_CC_CELL = 4.1
+TAPER_SPAN = 0.2
+TAPER_BISECTIONS = 18
+MODEL_BISECTIONS = 30
+
+# soft start: fitted on the high range at three currents, compared on the low range at two
+SOFT_FIT = [(10e-3, 1, 2000), (4e-3, 1, 2000), (2e-3, 1, 2000)]
+SOFT_COMPARE = [(0.75e-3, 0, 500), (1.5e-3, 0, 500)]
+SOFT_START = 1e-6
+SOFT_FIRST_STOP = 120e-6
+# Share of the rise of a smooth step 3x^2 - 2x^3 that lies between its 10% and 90% points.
+SMOOTH_STEP_10_90 = 0.6084
+
+# link-off table: input levels from 0 V to below a 4.2 V cell, and the top of the input range
+OFF_CELL = 4.2
+OFF_LEVELS = [0.0, 0.35, 0.7, 1.05, 1.4, 1.75, 2.1, 2.45, 2.8, 3.15, 3.5, 3.85, 4.1, 5.5]
+OFF_HOLD = 40e-6
+DRAIN_LEVELS = [0.0, 2.0, 3.6]
+DRAIN_HOLD = 50e-6
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-DC_DECK = """\
-model block runs, operating points
-.include "{header}"
-.include "{netlist}"
-
-* supplies, with an ammeter on each block
-VIN vin 0 {vdd}
-VABIAS vin vin_bias 0
-VAISET vin vin_iset 0
-VAISETH vin vhi_iset 0
-VACV vin vin_cv 0
-VACORE vin vin_core 0
-VACOREH vin vhi_core 0
-VAFIX vin vin_fix 0
-VEN en 0 {vdd}
-VENB enb 0 0
-
-* bias, loaded by the current-set and cv amplifiers and the low-range core
-XBIAS vin_bias en ibeq ibcc ibcv vleak 0 chg_bias
-
-* current-set amplifier closed through a device of the sense unit's size
-VCTL vctl 0 {nominal_vctl}
-VCVL vcvl 0 {vdd}
-XISET vin_iset vhi_iset isns vctl vcvl ga ibcc en enb 0 chg_iset
-XFIX isns ga vin_fix vin_fix sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=1 mult=1 ad=1.75 as=1.75 pd=8 ps=8
-
-* cv amplifier on a battery source
-VCVBAT cvbat 0 {cc_bat}
-VCVREF cvref 0 {vref_cc}
-XCV vin_cv cvbat cvref cvout ibcv en 0 chg_cv
-
-* cores with driven gates and sense node, GB at VHI for the low range and on GA for the high one
-VGAL gal 0 {gate_start}
-VGAH gah 0 {gate_start}
-VSNSL snsl 0 {nominal_vctl}
-VSNSH snsh 0 {nominal_vctl}
-VBATL batl 0 {cc_bat}
-VBATH bath 0 {cc_bat}
-VGBL gbl 0 {vdd}
-XCOREL vin_core batl vhi_core gal gbl snsl ibeq 0 chg_core
-VACOREHV vin vin_coreh 0
-VACOREHH vin vhi_coreh 0
-XBIASH vin en ibeqh ibcch ibcvh vleakh 0 chg_bias
-XCOREH vin_coreh bath vhi_coreh gah gah snsh ibeqh 0 chg_core
-XLCC ibcch ibcch 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XLCV ibcvh ibcvh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* r_set, and the control voltage of each point from it
-op
-let found = v(isns)/@r.xiset.xrset.rbody[i]
-set rset = $&found
-echo "rset_nominal_ohm = $rset"
-let found = {low_current}*$rset/{low_ratio}
-set vctl_low = $&found
-let found = {high_current}*$rset/{high_ratio}
-set vctl_high = $&found
-
-* cv output in cc at the comparison point, held on the current-set input
-let found = v(cvout)
-set cv_high = $&found
-echo "cv_high_v = $cv_high"
-alter VCVL dc = $cv_high
-let found = i(VACV)
-echo "cv_supply_a = $&found"
-
-* current-set amplifier at each point
-alter VCTL dc = $vctl_low
-op
-let found = v(isns)/@r.xiset.xrset.rbody[i]
-echo "rset_low_ohm = $&found"
-echo "iset_vctl_low_v = $vctl_low"
-let found = v(isns) - v(vctl)
-echo "iset_offset_low_v = $&found"
-let found = v(isns)
-set sense_low = $&found
-alter VCTL dc = $vctl_high
-op
-let found = v(isns)/@r.xiset.xrset.rbody[i]
-echo "rset_high_ohm = $&found"
-echo "iset_vctl_high_v = $vctl_high"
-let found = v(isns) - v(vctl)
-echo "iset_offset_high_v = $&found"
-let found = v(isns)
-set sense_high = $&found
-let found = i(VABIAS) + i(VAISET) + i(VAISETH)
-echo "iset_bias_supply_a = $&found"
-
-* each core's gate is bisected until its sense current is the one R_SET takes at its sense voltage;
-* operating points are used because a dc sweep of the cores falls back to gmin stepping at each step
-alter VSNSL dc = $sense_low
-alter VSNSH dc = $sense_high
-let found = $sense_low/$rset
-set target_low = $&found
-let found = $sense_high/$rset
-set target_high = $&found
-set lowest_low = {gate_low}
-set highest_low = {gate_high}
-set lowest_high = {gate_low}
-set highest_high = {gate_high}
-repeat 32
-  let found = ($lowest_low + $highest_low)/2
-  set gate_low = $&found
-  let found = ($lowest_high + $highest_high)/2
-  set gate_high = $&found
-  alter VGAL dc = $gate_low
-  alter VGAH dc = $gate_high
-  op
-  if i(VSNSL) > $target_low
-    set lowest_low = $gate_low
-  else
-    set highest_low = $gate_low
-  end
-  if i(VSNSH) > $target_high
-    set lowest_high = $gate_high
-  else
-    set highest_high = $gate_high
-  end
-end
-echo "core_gate_low_v = $gate_low"
-echo "core_gate_high_v = $gate_high"
-let found = i(VSNSL)
-echo "core_sense_low_a = $&found"
-let found = i(VBATL)
-echo "core_pass_low_a = $&found"
-let found = i(VSNSH)
-echo "core_sense_high_a = $&found"
-let found = i(VBATH)
-echo "core_pass_high_a = $&found"
-let found = i(VACOREHV) + i(VACOREHH) - i(VBATH) - i(VSNSH)
-echo "core_quiescent_high_a = $&found"
-
-* on-resistance with the gates at 0 V
-alter VGAL dc = 0
-alter VGAH dc = 0
-alter VBATL dc = {ron_bat}
-alter VBATH dc = {ron_bat}
-op
-let found = ({vdd} - {ron_bat})/i(VBATL)
-echo "ron_low_ohm = $&found"
-let found = ({vdd} - {ron_bat})/i(VBATH)
-echo "ron_high_ohm = $&found"
-
-* cv divider current, then the battery voltage at three levels of the cv output, by bisection
-alter VCVREF dc = {cv_vref}
-alter VCVBAT dc = 4.2
-op
-let found = -i(VCVBAT)
-echo "cv_divider_a = $&found"
-* the bisection counts microvolts above 4.0 V, because a control variable keeps six digits
-foreach level {cv_levels}
-  set lowest = 0
-  set highest = 400000
-  repeat 24
-    let found = ($lowest + $highest)/2
-    set middle = $&found
-    let battery = 4.0 + 1e-6*$middle
-    alter VCVBAT dc = battery
-    op
-    if v(cvout) > 0.001*$level
-      set lowest = $middle
-    else
-      set highest = $middle
-    end
-  end
-  echo "cv_bat_uv_at_$level = $middle"
-end
-.endc
-.end
-"""
-
-TRAN_DECK = """\
-model block runs, transients
-.include "{header}"
-.include "{netlist}"
-
-* detector with its bias, pulses through 1 kohm from 5 us to 10 us, gate loads of the pass array
-VIN vin 0 {vdd}
-VALINK vin vin_link 0
-VABIAS vin vin_bias 0
-VG1 g1src 0 PULSE(0 {vdd} 5u 2n 2n 34.87n 73.75n 68)
-RG1 g1src vg1 1k
-VREV rev 0 0
-XBIAS vin_bias en ibeq ibcc ibcv vleak 0 chg_bias
-XLINK vin_link vin_link vg1 vleak rev en enb ga gb 0 chg_link
-XLEQ ibeq ibeq 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XLCC ibcc ibcc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XLCV ibcv ibcv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-CGA ga 0 36p
-CGB gb 0 109p
-
-* well comparator, input ramped through the cell voltage and back
-VWIN win 0 PWL(0 {vdd} 2u {vdd} 4u {well_above} 64u {well_below} 68u {well_below} 128u {well_above} 130u {vdd})
-VWBAT wbat 0 {well_bat}
-XWELL win wbat whi wrev 0 chg_well
-CWHI whi 0 20p
-
-* range input, logic supply ramped up with RANGE on it
-VR18 r18 0 PWL(0 0 2u 0 {range_top} {vdd18})
-RRANGE r18 rrange 1k
-* EN starts low, so the level shifter starts from its reset state
-VREN ren 0 PWL(0 0 0.5u 0 1u {vdd})
-VRHI rhi 0 {vdd}
-VRGA rga 0 1.0
-XRANGE r18 rrange ren rga rgb rhi 0 chg_range
-CRGB rgb 0 1p
-
-* cell side of every block with the input at 0 V, each from its own 4.2 V source
-VDCORE dcore 0 4.2
-VDCOREH dcoreh 0 4.2
-VDGA dga 0 4.2
-VDGB dgb 0 4.2
-XCORED 0 dcore dcoreh dga dgb 0 0 0 chg_core
-VDWELL dwell 0 4.2
-XWELLD 0 dwell dwellhi dwellrev 0 chg_well
-CDWELL dwellhi 0 20p
-VDLINK dlink 0 4.2
-XLINKD 0 dlink 0 0 0 dlinken dlinkenb dga dgb 0 chg_link
-VDRANGE drange 0 4.2
-XRANGED 0 0 0 dga dgb drange 0 chg_range
-VDISET diset 0 4.2
-XISETD 0 diset 0 0 0 dga 0 0 0 0 chg_iset
-VDCV dcv 0 4.2
-XCVD 0 dcv 0 dcvout 0 0 0 chg_cv
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10n {stop} 0 100n
-let time_s = time
-let vg1_v = v(vg1)
-let en_v = v(en)
-let link_supply = i(VALINK)
-let well_vin = v(win)
-let well_bat = v(wbat)
-let well_rev = v(wrev)
-let well_hi = v(whi)
-let well_supply = -i(VWIN)
-let vdd18_v = v(r18)
-let gb_v = v(rgb)
-let drain = -(i(VDCORE) + i(VDCOREH) + i(VDGA) + i(VDGB) + i(VDWELL) + i(VDLINK) + i(VDRANGE) + i(VDISET) + i(VDCV))
-wrdata blocks.dat time_s vg1_v en_v link_supply well_vin well_bat well_rev well_hi well_supply vdd18_v gb_v drain
-.endc
-.end
-"""
-
-CHARGER_DECK = """\
-model comparison, whole charger at {current_ma} mA
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/chg_top.spice"
-
-VVIN vin 0 {vdd}
-VD18 vdd18 0 {vdd18}
-VRANGE rangesrc 0 {range_level}
-RRANGE rangesrc range 1k
-VCTL ctlsrc 0 {vctl}
-RCTL ctlsrc vctl 10k
-VREF refsrc 0 {vref_cc}
-RREF refsrc vref 10k
-RG1 vg1 0 1k
-VBATT cellnode 0 {cc_bat}
-RCELL bat cellnode 1
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
-
-* detector held in its pulses-present state
-VHOLD xtop.xlink.vb 0 0
-
-.control
-set num_threads=1
-op
-* the source behind the cell's 1 ohm is moved so the pins see the headroom exactly
-repeat 3
-  let found = v(vin) - {headroom} - i(VBATT)*1
-  alter VBATT dc = $&found
-  op
-end
-let found = i(VBATT)
-echo "ibat_a = $&found"
-let found = v(vin)
-echo "vin_v = $&found"
-let found = v(bat)
-echo "bat_v = $&found"
-let found = v(vctl)
-echo "vctl_v = $&found"
-let found = v(vref)
-echo "vref_v = $&found"
-let found = v(vdd18)
-echo "vdd18_v = $&found"
-let found = v(xtop.isns)/@r.xtop.xiset.xrset.rbody[i]
-echo "rset_ohm = $&found"
-.endc
-.end
-"""
-
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+FIELD = re.compile(r"\{([a-z][a-z0-9_]*)\}")
 
 
 class BenchError(Exception):
     pass
 
 
-# figures printed by a deck
+# decks
+
+def fill(text, values):
+    """Text with each {name} replaced by values[name]; every name must be given."""
+    missing = sorted({name for name in FIELD.findall(text) if name not in values})
+    if missing:
+        raise BenchError(f"no value for deck field {', '.join(missing)}")
+    return FIELD.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def deck(name, values):
+    path = os.path.join(BENCHES, name)
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such deck")
+    with open(path) as handle:
+        return fill(handle.read(), values)
+
 
 def read_figures(path, names):
     if not os.path.isfile(path):
@@ -364,13 +106,13 @@ def read_figures(path, names):
 
 
 def run_deck(folder, name, text, names):
-    deck = os.path.join(folder, f"{name}.sp")
+    path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
+    with open(path, "w") as handle:
         handle.write(text)
     with open(log, "w") as output:
         try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
                                     stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise BenchError("ngspice is not installed") from None
@@ -381,6 +123,14 @@ def run_deck(folder, name, text, names):
             if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE) or "no such vector" in line.lower():
                 raise BenchError(f"ngspice {name}: {line.strip()}")
     return read_figures(log, names)
+
+
+def staircase(levels, hold, edge=1e-6):
+    """PWL pairs that hold each level for hold seconds, with an edge of edge seconds between."""
+    pairs = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        pairs += [(index * hold, levels[index - 1]), (index * hold + edge, levels[index])]
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in pairs)
 
 
 # block figures from the tables
@@ -445,14 +195,133 @@ def end_mean(time, value, width):
     return measure.window_mean(time, value, time[-1] - width, time[-1])
 
 
+def held_levels(time, vin, currents, hold, count):
+    """Input level and mean of each current over the last tenth of each of count holds.
+
+    The tenth before must agree within 5 nA and 5%, so the edge's capacitive current has died away."""
+    if count < 2:
+        raise MeasureError("fewer than two held levels")
+    if time[-1] < count * hold * (1 - 1e-6):
+        raise MeasureError(f"the run ends at {time[-1]:g} s, before its {count} holds of {hold:g} s")
+    levels = []
+    means = {name: [] for name in currents}
+    for index in range(count):
+        start, stop = (index + 0.9) * hold, min((index + 1) * hold, time[-1])
+        inside = (time >= start) & (time <= stop)
+        if np.ptp(vin[inside]) > 0.01:
+            raise MeasureError(f"the input is not held at the end of level {index + 1}")
+        levels.append(measure.window_mean(time, vin, start, stop))
+        for name, current in currents.items():
+            late = measure.window_mean(time, current, start, stop)
+            early = measure.window_mean(time, current, start - 0.1 * hold, start)
+            if abs(late - early) > 5e-9 + 0.05 * abs(late):
+                raise MeasureError(f"{name} has not settled at level {index + 1}: "
+                                   f"{1e9 * early:.2f} then {1e9 * late:.2f} nA")
+            means[name].append(late)
+    return levels, means
+
+
+def off_table(levels, cell, input_current, rail_current, cell_current):
+    """Link-off drain and input current at each held input level of the block runs.
+
+    The well rail is fed from the cell while the input lies below it and from the input above it."""
+    if any(abs(level - cell) < 0.05 for level in levels):
+        raise MeasureError(f"an input level lies within 50 mV of the {cell:g} V cell, where the rail's source is open")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise MeasureError("the input levels do not rise from level to level")
+    values = {}
+    for index, level in enumerate(levels):
+        below = level < cell
+        values[f"off_vin_v_{index}"] = level
+        values[f"off_drain_a_{index}"] = cell_current[index] + (rail_current[index] if below else 0.0)
+        values[f"off_iin_a_{index}"] = input_current[index] + (0.0 if below else rail_current[index])
+    return values
+
+
+def soft_start_times(time, current, enable, start, vin):
+    """Times of a soft start: EN rising through half of VIN and the current through 10, 50 and 90%
+    of its final value, from start; with the rise of a smooth step and its delay after EN."""
+    span = time[-1] - start
+    if span <= 0:
+        raise MeasureError("the run ends before the start")
+    final = measure.window_mean(time, current, time[-1] - 0.1 * span, time[-1])
+    before = measure.window_mean(time, current, time[-1] - 0.2 * span, time[-1] - 0.1 * span)
+    if final <= 0:
+        raise MeasureError(f"no charge current at the end of the run ({final:g} A)")
+    if abs(final - before) > 0.01 * final:
+        raise MeasureError(f"the current has not settled: {before:g} then {final:g} A")
+    enabled = crossing(time, enable, 0.5 * vin, "rise", after=start)
+    tenth = crossing(time, current, 0.1 * final, "rise", after=enabled)
+    half = crossing(time, current, 0.5 * final, "rise", after=enabled)
+    most = crossing(time, current, 0.9 * final, "rise", after=enabled)
+    rise = (most - tenth) / SMOOTH_STEP_10_90
+    return {"enable_s": enabled - start, "half_s": half - start, "rise_s": rise,
+            "delay_s": half - enabled - 0.5 * rise, "final_a": final}
+
+
+def soft_start_fit(points):
+    """Fixed part and knee of the soft start from (drive, half time after EN) at three drives.
+
+    The time is t0 + K / min(drive, knee): the two lower drives give t0 and K, the highest the knee."""
+    if len(points) != 3:
+        raise MeasureError(f"the fit needs three soft starts, not {len(points)}")
+    (high, time_high), (middle, time_middle), (low, time_low) = sorted(points, reverse=True)
+    if not high > middle > low > 0:
+        raise MeasureError("the soft starts need three different positive drives")
+    if not time_low > time_middle > 0:
+        raise MeasureError(f"the soft start does not lengthen as the drive falls "
+                           f"({1e6 * time_middle:.2f} us at {middle:g} V, {1e6 * time_low:.2f} us at {low:g} V)")
+    slope = (time_low - time_middle) / (1.0 / low - 1.0 / middle)
+    fixed = time_middle - slope / middle
+    if not time_high > fixed:
+        raise MeasureError(f"the highest drive's time {1e6 * time_high:.2f} us lies below the fixed part "
+                           f"{1e6 * fixed:.2f} us")
+    knee = slope / (time_high - fixed)
+    if not knee > middle:
+        raise MeasureError(f"the knee {knee:.3f} V lies below the middle drive {middle:g} V")
+    return {"soft_fixed_s": fixed, "soft_knee_v": knee}
+
+
+def relative_error_pct(model, transistors):
+    if transistors == 0 or not math.isfinite(transistors) or not math.isfinite(model):
+        raise MeasureError(f"no relative error of {model:g} against {transistors:g}")
+    return 100.0 * (model / transistors - 1.0)
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    if len(errors) == 0:
+        raise MeasureError("no errors to compare")
+    if not all(math.isfinite(error) for error in errors):
+        raise MeasureError("an error is not finite")
+    return max(errors, key=abs)
+
+
+def bisect_falling(function, low, high, target, steps):
+    """x in low..high where a falling function passes target."""
+    if not function(low) > target > function(high):
+        raise MeasureError(f"the function does not fall through {target:g} between {low:g} and {high:g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 # parameter file
 
 PARAMETERS = [
     "rset_ohm", "iset_vctl_low_v", "iset_offset_low_v", "iset_vctl_high_v", "iset_offset_high_v",
+    "iset_cv_offset_v", "iset_handover_v",
     "ratio_low", "ratio_high", "copy_error_low", "copy_error_high", "ron_low_ohm", "ron_high_ohm",
     "cv_vref_v", "cv_point_v", "cv_level_v", "cv_gain", "cv_divider_a", "release_s", "pulloff_s",
-    "rev_on_v", "rev_off_v", "vdd18_on_v", "iq_a", "iin_off_a", "drain_a",
-]
+    "soft_delay_s", "soft_rise_s", "soft_vsel_v", "soft_fixed_s", "soft_knee_v",
+    "rev_on_v", "rev_off_v", "vdd18_on_v", "iq_a",
+] + [f"off_vin_v_{index}" for index in range(len(OFF_LEVELS))] \
+  + [f"off_drain_a_{index}" for index in range(len(OFF_LEVELS))] \
+  + [f"off_iin_a_{index}" for index in range(len(OFF_LEVELS))]
 
 
 def write_parameters(path, values, corner):
@@ -481,7 +350,7 @@ def compile_model(folder):
     return image
 
 
-def run_model(image, parameters, pins, log):
+def run_model(image, parameters, pins, log, names=("ibat_a",)):
     command = ["vvp", "-n", image, f"+chg_params={parameters}"]
     command += [f"+{name}={value:.9g}" for name, value in pins.items()]
     try:
@@ -497,17 +366,43 @@ def run_model(image, parameters, pins, log):
         match = FIGURE_LINE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if "ibat_a" not in figures or not math.isfinite(figures["ibat_a"]):
-        raise BenchError(f"model run printed no finite ibat_a, see {log}")
-    return figures["ibat_a"]
+    for name in names:
+        if name not in figures or not math.isfinite(figures[name]):
+            raise BenchError(f"model run printed no finite {name}, see {log}")
+    return figures[names[0]] if len(names) == 1 else [figures[name] for name in names]
 
 
 # bench
 
+def offset_at(values, vctl):
+    """The current-set input's offset at vctl, as the model interpolates it."""
+    low, high = values["iset_vctl_low_v"], values["iset_vctl_high_v"]
+    share = min(max((vctl - low) / (high - low), 0.0), 1.0)
+    return values["iset_offset_low_v"] + share * (values["iset_offset_high_v"] - values["iset_offset_low_v"])
+
+
+def soft_run(folder, name, settings, current, range_level, ratio, rset, stop):
+    vctl = current * rset / ratio
+    text = deck("model_soft.sp", dict(
+        settings, current_ma=f"{1e3 * current:g}", range_level=range_level * settings["vdd18"],
+        vctl=f"{vctl:.9g}", vref=VREF_CC, cell=settings["cc_bat"], start=SOFT_START,
+        start_edge=SOFT_START + 2e-9, stop=f"{stop:.6g}", table=f"{name}.dat"))
+    run_deck(folder, name, text, [])
+    table = read_table(os.path.join(folder, f"{name}.dat"))
+    times = soft_start_times(column(table, "time_s"), column(table, "ibat_a"), column(table, "en_v"),
+                             SOFT_START, settings["vdd"])
+    return vctl, times
+
+
+def soft_stop(first_half, drive):
+    """Run length for a soft start at drive, from the first run's half time at about 1 V."""
+    return SOFT_START + 1.5 * first_half * max(1.0, 0.6 / drive + 0.4)
+
+
 def characterise(folder, header, netlist, vdd, vdd18):
     settings = {
-        "header": header, "netlist": netlist, "vdd": vdd, "vdd18": vdd18,
-        "cc_bat": vdd - HEADROOM, "vref_cc": VREF_CC, "cv_vref": CV_VREF,
+        "header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "vdd18": vdd18,
+        "cc_bat": vdd - HEADROOM, "vref_cc": VREF_CC, "cv_vref": CV_VREF, "cv_level": CV_LEVEL,
         "nominal_vctl": NOMINAL_VCTL, "ron_bat": vdd - 0.1,
         "gate_start": vdd - 1.5, "gate_low": vdd - 2.5, "gate_high": vdd - 0.6,
         "low_current": POINTS["low"][0], "low_ratio": POINTS["low"][2],
@@ -515,23 +410,30 @@ def characterise(folder, header, netlist, vdd, vdd18):
     }
     levels = sorted({round(1e3 * level) for level in (CV_LEVEL,) + CV_SPAN})
     settings["cv_levels"] = " ".join(str(level) for level in levels)
-    dc = run_deck(folder, "blocks_dc", DC_DECK.format(**settings), [
+    dc = run_deck(folder, "blocks_dc", deck("model_blocks.sp", settings), [
         "rset_low_ohm", "rset_high_ohm", "iset_vctl_low_v", "iset_offset_low_v", "iset_vctl_high_v",
-        "iset_offset_high_v", "iset_bias_supply_a", "cv_supply_a", "ron_low_ohm", "ron_high_ohm",
-        "cv_divider_a", "cv_high_v", "core_sense_low_a", "core_pass_low_a", "core_sense_high_a",
-        "core_pass_high_a", "core_quiescent_high_a"] + [f"cv_bat_uv_at_{level}" for level in levels])
+        "iset_offset_high_v", "iset_bias_supply_a", "iset_cv_offset_v", "iset_handover_v", "cv_supply_a",
+        "ron_low_ohm", "ron_high_ohm", "cv_divider_a", "cv_high_v", "core_sense_low_a", "core_pass_low_a",
+        "core_sense_high_a", "core_pass_high_a", "core_quiescent_high_a"]
+        + [f"cv_bat_uv_at_{level}" for level in levels])
 
     # the well ramps run at 5 mV/us through a cell of 3.3 V, below the input of every corner
     well_bat = 3.3
-    tran_settings = dict(settings, well_bat=well_bat, well_above=well_bat + 0.15,
-                         well_below=well_bat - 0.15, range_top="40u", stop="132u")
-    run_deck(folder, "blocks_tran", TRAN_DECK.format(**tran_settings), [])
+    run_deck(folder, "blocks_tran", deck("model_blocks_tran.sp", dict(
+        settings, well_bat=well_bat, well_above=well_bat + 0.15, well_below=well_bat - 0.15,
+        range_top="40u", stop="132u", table="blocks.dat")), [])
+
+    rails = [max(level, OFF_CELL) for level in OFF_LEVELS]
+    run_deck(folder, "blocks_off", deck("model_off.sp", dict(
+        settings, cell=OFF_CELL, hold_us=f"{1e6 * OFF_HOLD:g}", input_steps=staircase(OFF_LEVELS, OFF_HOLD),
+        rail_steps=staircase(rails, OFF_HOLD), stop=f"{len(OFF_LEVELS) * OFF_HOLD:.6g}",
+        table="off.dat")), [])
 
     values = {}
     rset = dc["rset_low_ohm"]
     values["rset_ohm"] = rset
     for name in ("iset_vctl_low_v", "iset_offset_low_v", "iset_vctl_high_v", "iset_offset_high_v",
-                 "ron_low_ohm", "ron_high_ohm", "cv_divider_a"):
+                 "iset_cv_offset_v", "iset_handover_v", "ron_low_ohm", "ron_high_ohm", "cv_divider_a"):
         values[name] = dc[name]
     values["ratio_low"], values["ratio_high"] = POINTS["low"][2], POINTS["high"][2]
 
@@ -557,19 +459,46 @@ def characterise(folder, header, netlist, vdd, vdd18):
     well_supply = measure.window_mean(time, column(blocks, "well_supply"), 0.5e-6, 2e-6)
     values["iq_a"] = (dc["iset_bias_supply_a"] + dc["cv_supply_a"] + dc["core_quiescent_high_a"]
                       + running + well_supply)
-    values["iin_off_a"] = end_mean(time, link_supply, 5e-6) + well_supply
-    values["drain_a"] = end_mean(time, column(blocks, "drain"), 5e-6)
-    return values, settings
+
+    off = read_table(os.path.join(folder, "off.dat"))
+    held, means = held_levels(column(off, "time_s"), column(off, "vin_v"), {
+        "input": column(off, "input_a"), "rail": column(off, "rail_a"), "cell": column(off, "cell_a")},
+        OFF_HOLD, len(OFF_LEVELS))
+    values.update(off_table(held, OFF_CELL, means["input"], means["rail"], means["cell"]))
+
+    # soft start from whole-charger transients on the high range
+    figures = {}
+    fit = []
+    first_half = None
+    for current, range_level, ratio in SOFT_FIT:
+        drive_guess = current * rset / ratio
+        stop = SOFT_START + SOFT_FIRST_STOP if first_half is None else soft_stop(first_half, drive_guess)
+        name = f"soft_fit_{1e3 * current:g}ma".replace(".", "p")
+        vctl, times = soft_run(folder, name, settings, current, range_level, ratio, rset, stop)
+        if first_half is None:
+            first_half = times["half_s"]
+            reference = (vctl + offset_at(values, vctl), times)
+        fit.append((vctl + offset_at(values, vctl), times["half_s"] - times["enable_s"]))
+        figures[f"soft_fit_{1e3 * current:g}ma_half_us".replace(".", "p")] = 1e6 * times["half_s"]
+    drive, times = reference
+    values["soft_delay_s"] = times["delay_s"]
+    values["soft_rise_s"] = times["rise_s"]
+    values["soft_vsel_v"] = drive
+    values.update(soft_start_fit(fit))
+    return values, settings, figures, first_half
 
 
-def compare(folder, settings, values, image, parameters):
+def compare(folder, settings, values, image, parameters, first_half):
     figures = {}
     log = os.path.join(folder, "model_point.log")
+    rset = values["rset_ohm"]
+
+    # cc points
     for side, (current, range_level, ratio) in POINTS.items():
-        vctl = current * values["rset_ohm"] / ratio
-        charger = run_deck(folder, f"charger_{side}", CHARGER_DECK.format(
-            root=ROOT, current_ma=f"{1e3 * current:g}", range_level=range_level * settings["vdd18"],
-            vctl=f"{vctl:.9g}", headroom=HEADROOM, **settings),
+        vctl = current * rset / ratio
+        charger = run_deck(folder, f"charger_{side}", deck("model_charger.sp", dict(
+            settings, current_ma=f"{1e3 * current:g}", range_level=range_level * settings["vdd18"],
+            vctl=f"{vctl:.9g}", headroom=HEADROOM)),
             ["ibat_a", "vin_v", "bat_v", "vctl_v", "vref_v", "vdd18_v", "rset_ohm"])
         pins = {"vin": charger["vin_v"], "bat": charger["bat_v"], "vctl": charger["vctl_v"],
                 "vref": charger["vref_v"], "vdd18": charger["vdd18_v"], "range": range_level}
@@ -578,7 +507,7 @@ def compare(folder, settings, values, image, parameters):
         if transistors <= 0:
             raise BenchError(f"the whole charger gives no charge current at the {side} point")
         figure = FIGURES[side]
-        figures[f"cc_error_{figure}_pct"] = 100.0 * (model / transistors - 1.0)
+        figures[f"cc_error_{figure}_pct"] = relative_error_pct(model, transistors)
         figures[f"model_{figure}_ma"] = 1e3 * model
         figures[f"transistors_{figure}_ma"] = 1e3 * transistors
         figures[f"vctl_{figure}_v"] = vctl
@@ -586,6 +515,64 @@ def compare(folder, settings, values, image, parameters):
             nominal = dict(pins, vctl=NOMINAL_VCTL)
             ideal = ratio * NOMINAL_VCTL / NOMINAL_RSET
             figures["cc_typical_error_pct"] = 100.0 * (run_model(image, parameters, nominal, log) / ideal - 1.0)
+
+    # full cell and taper on the high range at 10 mA
+    current, range_level, ratio = POINTS["high"]
+    cell = run_deck(folder, "charger_cell", deck("model_cell.sp", dict(
+        settings, vin=max(settings["vdd"], CELL_INPUT_MIN), vctl=f"{current * rset / ratio:.9g}",
+        vref=CV_VREF, full_cell=FULL_CELL, cc_cell=TAPER_CC_CELL, taper_span_uv=round(1e6 * TAPER_SPAN),
+        bisections=TAPER_BISECTIONS)),
+        ["full_ibat_a", "full_bat_v", "vin_v", "vctl_v", "vref_v", "vdd18_v", "cc_ibat_a", "cc_bat_v",
+         "taper_ibat_a", "taper_bat_v"])
+    pins = {"vin": cell["vin_v"], "vctl": cell["vctl_v"], "vref": cell["vref_v"], "vdd18": cell["vdd18_v"],
+            "range": range_level}
+    model_full = run_model(image, parameters, dict(pins, bat=cell["full_bat_v"]), log)
+    figures["full_cell_error_ua"] = 1e6 * (model_full - cell["full_ibat_a"])
+    figures["full_cell_model_ua"] = 1e6 * model_full
+    figures["full_cell_transistors_ua"] = 1e6 * cell["full_ibat_a"]
+
+    model_cc = run_model(image, parameters, dict(pins, bat=cell["cc_bat_v"]), log)
+    if model_cc <= 0 or cell["cc_ibat_a"] <= 0:
+        raise BenchError("no cc current below the cv point")
+    model_taper = bisect_falling(lambda bat: run_model(image, parameters, dict(pins, bat=bat), log),
+                                 cell["cc_bat_v"], cell["full_bat_v"], 0.5 * model_cc, MODEL_BISECTIONS)
+    figures["taper_half_error_mv"] = 1e3 * (model_taper - cell["taper_bat_v"])
+    figures["taper_half_model_v"] = model_taper
+    figures["taper_half_transistors_v"] = cell["taper_bat_v"]
+
+    # soft start on the low range, at drives that the fit does not use
+    errors = []
+    for current, range_level, ratio in SOFT_COMPARE:
+        drive = current * rset / ratio
+        name = f"soft_{1e3 * current:g}ma".replace(".", "p")
+        vctl, times = soft_run(folder, name, settings, current, range_level, ratio, rset,
+                               soft_stop(first_half, drive))
+        model_current, model_half = run_model(image, parameters, {
+            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": VREF_CC,
+            "vdd18": settings["vdd18"], "range": range_level}, log, names=("ibat_a", "half_time_s"))
+        error = relative_error_pct(model_half, times["half_s"])
+        errors.append(error)
+        figures[f"{name}_half_model_us"] = 1e6 * model_half
+        figures[f"{name}_half_transistors_us"] = 1e6 * times["half_s"]
+    figures["soft_start_error_pct"] = worst(errors)
+
+    # link-off drain at steady inputs part-way up
+    drain = run_deck(folder, "charger_drain", deck("model_drain.sp", dict(
+        settings, cell=OFF_CELL, hold_us=f"{1e6 * DRAIN_HOLD:g}", input_steps=staircase(DRAIN_LEVELS, DRAIN_HOLD),
+        stop=f"{len(DRAIN_LEVELS) * DRAIN_HOLD:.6g}", table="drain.dat")), [])
+    table = read_table(os.path.join(folder, "drain.dat"))
+    held, means = held_levels(column(table, "time_s"), column(table, "vin_v"),
+                              {"drain": column(table, "drain_a")}, DRAIN_HOLD, len(DRAIN_LEVELS))
+    bat = float(np.mean(column(table, "bat_v")))
+    errors = []
+    for level, transistors in zip(held, means["drain"]):
+        model = -run_model(image, parameters, {"vin": level, "bat": bat, "vctl": 1.0, "vref": CV_VREF,
+                                               "vdd18": settings["vdd18"], "range": 0, "link": 0}, log)
+        errors.append(relative_error_pct(model, transistors))
+        label = f"{level:.1f}".replace(".", "p")
+        figures[f"drain_vin_{label}_model_na"] = 1e9 * model
+        figures[f"drain_vin_{label}_transistors_na"] = 1e9 * transistors
+    figures["drain_error_pct"] = worst(errors)
     return figures
 
 
@@ -605,17 +592,17 @@ def main(argv=None):
     try:
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(SPICEINIT)
-        values, settings = characterise(folder, header, netlist, vdd, vdd18)
+        values, settings, fit_figures, first_half = characterise(folder, header, netlist, vdd, vdd18)
         parameters = os.path.join(folder, "chg_model.params")
         write_parameters(parameters, values, corner)
         image = compile_model(folder)
-        figures = compare(folder, settings, values, image, parameters)
+        figures = compare(folder, settings, values, image, parameters, first_half)
     except (BenchError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name in PARAMETERS:
         print(f"param_{name} = {values[name]:.6g}")
-    for name, value in figures.items():
+    for name, value in list(fit_figures.items()) + list(figures.items()):
         print(f"{name} = {value:.6g}")
     print(f"rset_kohm = {1e-3 * values['rset_ohm']:.6g}")
     return 0

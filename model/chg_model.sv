@@ -13,20 +13,30 @@ module chg_model (
   output real  iin
 );
 
-  localparam integer KEYS = 24;
+  localparam integer SCALARS = 29;
+  localparam integer OFF_POINTS = 14;
+  localparam integer KEYS = SCALARS + 3 * OFF_POINTS;
   localparam integer NAME_CHARS = 32;
   localparam integer LINE_CHARS = 256;
   localparam real NAN = 0.0 / 0.0;
+  localparam real LN2 = 0.6931471805599453;
+  localparam integer SOFT_TICKS = 128;
+  localparam real SOFT_FLOOR_V = 0.05;
 
   // block parameters
   real rset_ohm;
   real iset_vctl_low_v, iset_offset_low_v, iset_vctl_high_v, iset_offset_high_v;
+  real iset_cv_offset_v, iset_handover_v;
   real ratio_low, ratio_high, copy_error_low, copy_error_high;
   real ron_low_ohm, ron_high_ohm;
   real cv_vref_v, cv_point_v, cv_level_v, cv_gain, cv_divider_a;
   real release_s, pulloff_s;
+  real soft_delay_s, soft_rise_s, soft_vsel_v, soft_fixed_s, soft_knee_v;
   real rev_on_v, rev_off_v, vdd18_on_v;
-  real iq_a, iin_off_a, drain_a;
+  real iq_a;
+  real off_vin_v [0:OFF_POINTS-1];
+  real off_drain_a [0:OFF_POINTS-1];
+  real off_iin_a [0:OFF_POINTS-1];
 
   reg [8*NAME_CHARS-1:0] key_name [0:KEYS-1];
   real key_value [0:KEYS-1];
@@ -34,8 +44,12 @@ module chg_model (
   reg [8*1024-1:0] path;
   reg loaded = 1'b0;
 
-  // detector, well comparator and range state
-  real release_ns, pulloff_ns;
+  // detector, well comparator, soft start and range state
+  real release_ns, pulloff_ns, soft_tick_ns;
+  real en_rise_ns = 0.0;
+  reg en_previous = 1'b0;
+  reg soft_done = 1'b1;
+  reg soft_tick = 1'b0;
   reg running = 1'b0;
   reg burst = 1'b0;
   reg rev = 1'b1;
@@ -55,14 +69,78 @@ module chg_model (
     clamp = value < low ? low : (value > high ? high : value);
   endfunction
 
-  function real offset_at(input real vsel);
-    if (vsel <= iset_vctl_low_v)
+  function real offset_at(input real v_ctl);
+    if (v_ctl <= iset_vctl_low_v)
       offset_at = iset_offset_low_v;
-    else if (vsel >= iset_vctl_high_v)
+    else if (v_ctl >= iset_vctl_high_v)
       offset_at = iset_offset_high_v;
     else
       offset_at = iset_offset_low_v + (iset_offset_high_v - iset_offset_low_v)
-                  * (vsel - iset_vctl_low_v) / (iset_vctl_high_v - iset_vctl_low_v);
+                  * (v_ctl - iset_vctl_low_v) / (iset_vctl_high_v - iset_vctl_low_v);
+  endfunction
+
+  // The min-select hands over between its inputs smoothly. A log-sum-exp minimum lies
+  // iset_handover_v below both inputs where they meet and joins the lower one far from there.
+  function real smooth_min(input real a, input real b);
+    real lower, gap, width;
+    begin
+      lower = a < b ? a : b;
+      gap = a < b ? b - a : a - b;
+      width = iset_handover_v / LN2;
+      if (width <= 0.0)
+        smooth_min = lower;
+      else
+        smooth_min = lower - width * $ln(1.0 + $exp(-gap / width));
+    end
+  endfunction
+
+  // link-off currents over the input voltage
+  function real off_table(input real v_in, input integer which);
+    integer i, segment;
+    real low, high;
+    begin
+      segment = 0;
+      for (i = 0; i < OFF_POINTS - 1; i = i + 1)
+        if (v_in >= off_vin_v[i])
+          segment = i;
+      if (segment > OFF_POINTS - 2)
+        segment = OFF_POINTS - 2;
+      low = which == 0 ? off_drain_a[segment] : off_iin_a[segment];
+      high = which == 0 ? off_drain_a[segment + 1] : off_iin_a[segment + 1];
+      if (v_in <= off_vin_v[0])
+        off_table = low;
+      else if (v_in >= off_vin_v[OFF_POINTS - 1])
+        off_table = high;
+      else
+        off_table = low + (high - low) * (v_in - off_vin_v[segment])
+                    / (off_vin_v[segment + 1] - off_vin_v[segment]);
+    end
+  endfunction
+
+  // soft start
+  // The gate slews at a rate set by the control voltage until the amplifier's first stage
+  // saturates at soft_knee_v, so the whole start stretches with 1/min(drive, knee) above
+  // a fixed part soft_fixed_s. The drive is floored so that a start into a full cell, which
+  // has no drive at all, still ends and stops the soft start clock.
+  function real soft_scale(input real drive);
+    real v, reference, half;
+    begin
+      v = drive < soft_knee_v ? drive : soft_knee_v;
+      if (v < SOFT_FLOOR_V)
+        v = SOFT_FLOOR_V;
+      reference = soft_vsel_v < soft_knee_v ? soft_vsel_v : soft_knee_v;
+      half = soft_delay_s + 0.5 * soft_rise_s;
+      soft_scale = (soft_fixed_s + (half - soft_fixed_s) * reference / v) / half;
+    end
+  endfunction
+
+  function real smooth_step(input real x);
+    if (x <= 0.0)
+      smooth_step = 0.0;
+    else if (x >= 1.0)
+      smooth_step = 1.0;
+    else
+      smooth_step = x * x * (3.0 - 2.0 * x);
   endfunction
 
   // parameter file
@@ -116,25 +194,38 @@ module chg_model (
     key_name[2] = "iset_offset_low_v";
     key_name[3] = "iset_vctl_high_v";
     key_name[4] = "iset_offset_high_v";
-    key_name[5] = "ratio_low";
-    key_name[6] = "ratio_high";
-    key_name[7] = "copy_error_low";
-    key_name[8] = "copy_error_high";
-    key_name[9] = "ron_low_ohm";
-    key_name[10] = "ron_high_ohm";
-    key_name[11] = "cv_vref_v";
-    key_name[12] = "cv_point_v";
-    key_name[13] = "cv_level_v";
-    key_name[14] = "cv_gain";
-    key_name[15] = "cv_divider_a";
-    key_name[16] = "release_s";
-    key_name[17] = "pulloff_s";
-    key_name[18] = "rev_on_v";
-    key_name[19] = "rev_off_v";
-    key_name[20] = "vdd18_on_v";
-    key_name[21] = "iq_a";
-    key_name[22] = "iin_off_a";
-    key_name[23] = "drain_a";
+    key_name[5] = "iset_cv_offset_v";
+    key_name[6] = "iset_handover_v";
+    key_name[7] = "ratio_low";
+    key_name[8] = "ratio_high";
+    key_name[9] = "copy_error_low";
+    key_name[10] = "copy_error_high";
+    key_name[11] = "ron_low_ohm";
+    key_name[12] = "ron_high_ohm";
+    key_name[13] = "cv_vref_v";
+    key_name[14] = "cv_point_v";
+    key_name[15] = "cv_level_v";
+    key_name[16] = "cv_gain";
+    key_name[17] = "cv_divider_a";
+    key_name[18] = "release_s";
+    key_name[19] = "pulloff_s";
+    key_name[20] = "soft_delay_s";
+    key_name[21] = "soft_rise_s";
+    key_name[22] = "soft_vsel_v";
+    key_name[23] = "soft_fixed_s";
+    key_name[24] = "soft_knee_v";
+    key_name[25] = "rev_on_v";
+    key_name[26] = "rev_off_v";
+    key_name[27] = "vdd18_on_v";
+    key_name[28] = "iq_a";
+    for (index = 0; index < OFF_POINTS; index = index + 1) begin
+      $sformat(key, "off_vin_v_%0d", index);
+      key_name[SCALARS + index] = key;
+      $sformat(key, "off_drain_a_%0d", index);
+      key_name[SCALARS + OFF_POINTS + index] = key;
+      $sformat(key, "off_iin_a_%0d", index);
+      key_name[SCALARS + 2 * OFF_POINTS + index] = key;
+    end
     for (index = 0; index < KEYS; index = index + 1)
       key_seen[index] = 1'b0;
 
@@ -183,6 +274,8 @@ module chg_model (
     iset_offset_low_v = value_of("iset_offset_low_v");
     iset_vctl_high_v = value_of("iset_vctl_high_v");
     iset_offset_high_v = value_of("iset_offset_high_v");
+    iset_cv_offset_v = value_of("iset_cv_offset_v");
+    iset_handover_v = value_of("iset_handover_v");
     ratio_low = value_of("ratio_low");
     ratio_high = value_of("ratio_high");
     copy_error_low = value_of("copy_error_low");
@@ -196,12 +289,20 @@ module chg_model (
     cv_divider_a = value_of("cv_divider_a");
     release_s = value_of("release_s");
     pulloff_s = value_of("pulloff_s");
+    soft_delay_s = value_of("soft_delay_s");
+    soft_rise_s = value_of("soft_rise_s");
+    soft_vsel_v = value_of("soft_vsel_v");
+    soft_fixed_s = value_of("soft_fixed_s");
+    soft_knee_v = value_of("soft_knee_v");
     rev_on_v = value_of("rev_on_v");
     rev_off_v = value_of("rev_off_v");
     vdd18_on_v = value_of("vdd18_on_v");
     iq_a = value_of("iq_a");
-    iin_off_a = value_of("iin_off_a");
-    drain_a = value_of("drain_a");
+    for (index = 0; index < OFF_POINTS; index = index + 1) begin
+      off_vin_v[index] = key_value[SCALARS + index];
+      off_drain_a[index] = key_value[SCALARS + OFF_POINTS + index];
+      off_iin_a[index] = key_value[SCALARS + 2 * OFF_POINTS + index];
+    end
 
     // values the equations need
     require(rset_ohm > 0.0, "rset_ohm must be positive");
@@ -213,9 +314,16 @@ module chg_model (
     require(cv_gain > 0.0, "cv_gain must be positive");
     require(release_s >= 0.0 && pulloff_s > 0.0, "release_s must not be negative and pulloff_s must be positive");
     require(rev_off_v > rev_on_v, "rev_off_v must lie above rev_on_v");
+    require(iset_handover_v >= 0.0, "iset_handover_v must not be negative");
+    require(soft_delay_s >= 0.0 && soft_rise_s > 0.0, "soft_delay_s must not be negative and soft_rise_s must be positive");
+    require(soft_vsel_v > 0.0 && soft_knee_v > 0.0, "soft_vsel_v and soft_knee_v must be positive");
+    require(soft_fixed_s < soft_delay_s + 0.5 * soft_rise_s, "soft_fixed_s must lie below the half-current time");
+    for (index = 1; index < OFF_POINTS; index = index + 1)
+      require(off_vin_v[index] > off_vin_v[index - 1], "off_vin_v must rise from point to point");
 
     release_ns = 1.0e9 * release_s;
     pulloff_ns = 1.0e9 * pulloff_s;
+    soft_tick_ns = 1.0e9 * soft_rise_s / SOFT_TICKS;
     loaded = 1'b1;
   end
 
@@ -245,9 +353,15 @@ module chg_model (
       running = 1'b0;
     end
 
+  // soft start clock, runs only while the current rises
+  always begin
+    wait (loaded && en && !soft_done);
+    #(soft_tick_ns) soft_tick = !soft_tick;
+  end
+
   // currents
   task evaluate;
-    real v_in, v_bat, v_ctl, v_ref, vcvl, vsel, ratio, copy_error, ron, icc, ipass;
+    real v_in, v_bat, v_ctl, v_ref, vcvl, drive, ratio, copy_error, ron, icc, ipass, progress;
     begin
       if (is_nan(vin) || is_nan(bat) || is_nan(gnd) || is_nan(vdd18) || is_nan(vctl) || is_nan(vref)) begin
         ibat = NAN;
@@ -258,20 +372,26 @@ module chg_model (
         else if (vin - bat > rev_off_v)
           rev = 1'b0;
         en = running && !rev;
+        if (en && !en_previous) begin
+          en_rise_ns = $realtime;
+          soft_done = 1'b0;
+        end
+        en_previous = en;
 
-        // The level shifter holds its state while VDD18 is absent, so the high range
-        // survives a lost VDD18 until EN next falls.
+        // VDDOK returns the range to low while VDD18 lies below its threshold.
         if (!en)
           range_state = 1'b0;
         else if (vdd18 - gnd > vdd18_on_v)
           range_state = range;
+        else
+          range_state = 1'b0;
 
         if (running && vg1 !== 1'b0 && vg1 !== 1'b1) begin
           ibat = NAN;
           iin = NAN;
         end else if (!en) begin
-          ibat = -drain_a;
-          iin = vin - gnd > 0.5 ? iin_off_a : 0.0;
+          ibat = -off_table(vin - gnd, 0);
+          iin = off_table(vin - gnd, 1);
         end else if (range_state !== 1'b0 && range_state !== 1'b1) begin
           ibat = NAN;
           iin = NAN;
@@ -284,11 +404,18 @@ module chg_model (
           copy_error = range_state ? copy_error_high : copy_error_low;
           ron = range_state ? ron_high_ohm : ron_low_ohm;
 
+          // each input carries its own offset, and the current is clamped only after them
           vcvl = clamp(cv_level_v + cv_gain * (cv_point_v * v_ref / cv_vref_v - v_bat), 0.0, v_in);
-          vsel = v_ctl < vcvl ? v_ctl : vcvl;
-          icc = ratio * (vsel + offset_at(vsel)) / rset_ohm * (1.0 + copy_error);
+          drive = smooth_min(v_ctl + offset_at(v_ctl), vcvl + iset_cv_offset_v);
+          icc = ratio * drive / rset_ohm * (1.0 + copy_error);
           if (icc < 0.0)
             icc = 0.0;
+
+          progress = (1.0e-9 * ($realtime - en_rise_ns) / soft_scale(drive) - soft_delay_s) / soft_rise_s;
+          if (progress >= 1.0)
+            soft_done = 1'b1;
+          icc = icc * smooth_step(progress);
+
           ipass = (v_in - v_bat > 0.0 ? v_in - v_bat : 0.0) / ron;
           if (icc < ipass)
             ipass = icc;
@@ -300,7 +427,7 @@ module chg_model (
     end
   endtask
 
-  always @(vin, bat, gnd, vdd18, range, vctl, vref, vg1, running, loaded)
+  always @(vin, bat, gnd, vdd18, range, vctl, vref, vg1, running, loaded, soft_tick)
     if (loaded)
       evaluate;
 

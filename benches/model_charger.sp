@@ -1,0 +1,46 @@
+model comparison, whole charger at {current_ma} mA
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/chg_top.spice"
+
+VVIN vin 0 {vdd}
+VD18 vdd18 0 {vdd18}
+VRANGE rangesrc 0 {range_level}
+RRANGE rangesrc range 1k
+VCTL ctlsrc 0 {vctl}
+RCTL ctlsrc vctl 10k
+VREF refsrc 0 {vref_cc}
+RREF refsrc vref 10k
+RG1 vg1 0 1k
+VBATT cellnode 0 {cc_bat}
+RCELL bat cellnode 1
+XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+
+* detector held in its pulses-present state
+VHOLD xtop.xlink.vb 0 0
+
+.control
+set num_threads=1
+op
+* the source behind the cell's 1 ohm is moved so the pins see the headroom exactly
+repeat 3
+  let found = v(vin) - {headroom} - i(VBATT)*1
+  alter VBATT dc = $&found
+  op
+end
+let found = i(VBATT)
+echo "ibat_a = $&found"
+let found = v(vin)
+echo "vin_v = $&found"
+let found = v(bat)
+echo "bat_v = $&found"
+let found = v(vctl)
+echo "vctl_v = $&found"
+let found = v(vref)
+echo "vref_v = $&found"
+let found = v(vdd18)
+echo "vdd18_v = $&found"
+let found = v(xtop.isns)/@r.xtop.xiset.xrset.rbody[i]
+echo "rset_ohm = $&found"
+.endc
+.end

@@ -1,0 +1,34 @@
+model block runs, link off over the input voltage
+.include "{header}"
+.include "{netlist}"
+
+* input held at each level of the table for {hold_us} us, the well rail at the higher of input and cell
+VOFFIN offin 0 PWL({input_steps})
+VOFFHI offhi 0 PWL({rail_steps})
+VOFFCELL offcell 0 {cell}
+VOFFD18 offd18 0 {vdd18}
+
+* every block in its off state, gates pulled up to the well rail, bias outputs and EN at GND
+XCORE offin offcell offhi offhi offhi 0 0 0 chg_core
+XWELL offin offcell offwell offrev 0 chg_well
+CWELL offwell 0 20p
+XLINK offin offhi 0 offin 0 offen offenb offhi offhi 0 chg_link
+XBIAS offin 0 0 0 0 offleak 0 chg_bias
+XRANGE offd18 0 0 offhi offhi offhi 0 chg_range
+XISET offin offhi 0 0 0 offhi 0 0 offin 0 chg_iset
+XCV offin offcell 0 offcvl 0 0 0 chg_cv
+
+.save v(offin) i(VOFFIN) i(VOFFHI) i(VOFFCELL)
+.control
+set num_threads=1
+tran 20n {stop} 0 200n
+let time_s = time
+let vin_v = v(offin)
+let input_a = -i(VOFFIN)
+let rail_a = -i(VOFFHI)
+let cell_a = -i(VOFFCELL)
+set wr_singlescale
+set wr_vecnames
+wrdata off.dat time_s vin_v input_a rail_a cell_a
+.endc
+.end
