@@ -396,7 +396,7 @@ def soft_run(folder, name, settings, current, range_level, ratio, rset, stop):
 
 def soft_stop(first_half, drive):
     """Run length for a soft start at drive, from the first run's half time at about 1 V."""
-    return SOFT_START + 1.5 * first_half * max(1.0, 0.6 / drive + 0.4)
+    return SOFT_START + 2.0 * first_half * max(1.0, 0.6 / drive + 0.4)
 
 
 def characterise(folder, header, netlist, vdd, vdd18):
