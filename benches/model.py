@@ -67,6 +67,12 @@ class BenchError(Exception):
     pass
 
 
+def require_finite(what, *arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(np.asarray(array, dtype=float))):
+            raise MeasureError(f"{what}: a value is not finite")
+
+
 # decks
 
 def fill(text, values):
@@ -199,6 +205,7 @@ def held_levels(time, vin, currents, hold, count):
     """Input level and mean of each current over the last tenth of each of count holds.
 
     The tenth before must agree within 5 nA and 5%, so the edge's capacitive current has died away."""
+    require_finite("held levels", time, vin, *currents.values())
     if count < 2:
         raise MeasureError("fewer than two held levels")
     if time[-1] < count * hold * (1 - 1e-6):
@@ -225,6 +232,9 @@ def off_table(levels, cell, input_current, rail_current, cell_current):
     """Link-off drain and input current at each held input level of the block runs.
 
     The well rail is fed from the cell while the input lies below it and from the input above it."""
+    require_finite("link-off table", levels, input_current, rail_current, cell_current)
+    if not len(levels) == len(input_current) == len(rail_current) == len(cell_current):
+        raise MeasureError("the link-off table's columns differ in length")
     if any(abs(level - cell) < 0.05 for level in levels):
         raise MeasureError(f"an input level lies within 50 mV of the {cell:g} V cell, where the rail's source is open")
     if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
@@ -241,6 +251,7 @@ def off_table(levels, cell, input_current, rail_current, cell_current):
 def soft_start_times(time, current, enable, start, vin):
     """Times of a soft start: EN rising through half of VIN and the current through 10, 50 and 90%
     of its final value, from start; with the rise of a smooth step and its delay after EN."""
+    require_finite("soft start", time, current, enable)
     span = time[-1] - start
     if span <= 0:
         raise MeasureError("the run ends before the start")
@@ -265,6 +276,7 @@ def soft_start_fit(points):
     The time is t0 + K / min(drive, knee): the two lower drives give t0 and K, the highest the knee."""
     if len(points) != 3:
         raise MeasureError(f"the fit needs three soft starts, not {len(points)}")
+    require_finite("soft start fit", [value for point in points for value in point])
     (high, time_high), (middle, time_middle), (low, time_low) = sorted(points, reverse=True)
     if not high > middle > low > 0:
         raise MeasureError("the soft starts need three different positive drives")

@@ -411,10 +411,13 @@ module chg_model (
           if (icc < 0.0)
             icc = 0.0;
 
-          progress = (1.0e-9 * ($realtime - en_rise_ns) / soft_scale(drive) - soft_delay_s) / soft_rise_s;
-          if (progress >= 1.0)
-            soft_done = 1'b1;
-          icc = icc * smooth_step(progress);
+          // once the start has ended, a later change of the drive does not bring it back
+          if (!soft_done) begin
+            progress = (1.0e-9 * ($realtime - en_rise_ns) / soft_scale(drive) - soft_delay_s) / soft_rise_s;
+            if (progress >= 1.0)
+              soft_done = 1'b1;
+            icc = icc * smooth_step(progress);
+          end
 
           ipass = (v_in - v_bat > 0.0 ? v_in - v_bat : 0.0) / ron;
           if (icc < ipass)

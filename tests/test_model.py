@@ -1,10 +1,12 @@
 import glob
+import math
 import os
 import re
 import shutil
 import subprocess
 import time
 
+import numpy as np
 import pytest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
@@ -77,18 +79,34 @@ def read_params(path):
     return values
 
 
+def off_value(p, vin, name):
+    levels = [p[f"off_vin_v_{index}"] for index in range(14)]
+    values = [p[f"off_{name}_{index}"] for index in range(14)]
+    return float(np.interp(vin, levels, values))
+
+
 def expected_point(p, vin, bat, vctl, vref, high):
     ratio = p["ratio_high"] if high else p["ratio_low"]
     copy = p["copy_error_high"] if high else p["copy_error_low"]
     ron = p["ron_high_ohm"] if high else p["ron_low_ohm"]
     vcvl = min(max(p["cv_level_v"] + p["cv_gain"] * (p["cv_point_v"] * vref / p["cv_vref_v"] - bat), 0.0), vin)
-    vsel = min(vctl, vcvl)
     low, high_v = p["iset_vctl_low_v"], p["iset_vctl_high_v"]
-    fraction = min(max((vsel - low) / (high_v - low), 0.0), 1.0)
+    fraction = min(max((vctl - low) / (high_v - low), 0.0), 1.0)
     offset = p["iset_offset_low_v"] + fraction * (p["iset_offset_high_v"] - p["iset_offset_low_v"])
-    icc = max(ratio * (vsel + offset) / p["rset_ohm"] * (1 + copy), 0.0)
+    inputs = np.array([vctl + offset, vcvl + p["iset_cv_offset_v"]])
+    width = p["iset_handover_v"] / math.log(2.0)
+    drive = -width * math.log(np.sum(np.exp(-inputs / width)))
+    icc = max(ratio * drive / p["rset_ohm"] * (1 + copy), 0.0)
     ipass = min(icc, max(vin - bat, 0.0) / ron)
-    return ipass - p["cv_divider_a"], ipass * (1 + 1 / (ratio * (1 + copy))) + p["iq_a"]
+    return ipass - p["cv_divider_a"], ipass * (1 + 1 / (ratio * (1 + copy))) + p["iq_a"], drive
+
+
+def expected_half_time(p, drive):
+    """Time from the first pulse to half the current: release, then t0 + K / min(drive, knee)."""
+    fit_half = p["soft_delay_s"] + 0.5 * p["soft_rise_s"]
+    reference = min(p["soft_vsel_v"], p["soft_knee_v"])
+    level = min(max(drive, 0.05), p["soft_knee_v"])
+    return p["release_s"] + p["soft_fixed_s"] + (fit_half - p["soft_fixed_s"]) * reference / level
 
 
 def point_args(params, vin=5.0, bat=3.7, vctl=1.0, vref=1.2, vdd18=1.8, high=1):
@@ -118,9 +136,44 @@ def test_point_known_answer(point_image, params, vctl, high):
     code, output = run(point_image, *point_args(params, vctl=vctl, high=high))
     assert code == 0, output
     ibat, iin = point_currents(output)
-    want_ibat, want_iin = expected_point(read_params(params), 5.0, 3.7, vctl, 1.2, high)
+    want_ibat, want_iin, drive = expected_point(read_params(params), 5.0, 3.7, vctl, 1.2, high)
     assert ibat == pytest.approx(want_ibat, rel=1e-6)
     assert iin == pytest.approx(want_iin, rel=1e-6)
+
+
+@pytest.mark.parametrize("params", PARAMETER_FILES, ids=stem)
+@pytest.mark.parametrize("vctl, high", [(1.0, 1), (0.3, 0)])
+def test_point_half_time(point_image, params, vctl, high):
+    code, output = run(point_image, *point_args(params, vctl=vctl, high=high))
+    assert code == 0, output
+    p = read_params(params)
+    half = float(re.search(r"^half_time_s = (\S+)$", output, re.MULTILINE).group(1))
+    want = expected_half_time(p, expected_point(p, 5.0, 3.7, vctl, 1.2, high)[2])
+    # the current changes on a clock of soft_rise_s / 128 after EN, and EN follows a pulse edge
+    assert want <= half <= want + p["soft_rise_s"] / 128 + 80e-9
+
+
+def test_point_full_cell(point_image):
+    code, output = run(point_image, *point_args(EXAMPLE, bat=4.25, vctl=1.0, high=1))
+    assert code == 0, output
+    ibat, _ = point_currents(output)
+    assert ibat == pytest.approx(-read_params(EXAMPLE)["cv_divider_a"], rel=1e-9)
+    assert "half_time_s" not in output
+
+
+@pytest.mark.parametrize("vin", [0.0, 2.0, 3.6, 6.0])
+def test_point_link_off(point_image, vin):
+    code, output = run(point_image, *point_args(EXAMPLE, vin=vin, bat=4.2), "+link=0")
+    assert code == 0, output
+    ibat, iin = point_currents(output)
+    p = read_params(EXAMPLE)
+    assert ibat == pytest.approx(-off_value(p, vin, "drain_a"), rel=1e-9)
+    assert iin == pytest.approx(off_value(p, vin, "iin_a"), rel=1e-9)
+
+
+def test_point_bad_link(point_image):
+    code, output = run(point_image, *point_args(EXAMPLE), "+link=2")
+    assert code != 0 and "+link must be 0 or 1" in output
 
 
 def test_point_ranges_differ(point_image):
@@ -196,7 +249,18 @@ def test_values_in_any_form(point_image, tmp_path):
     ("no_value", lambda lines: [line.replace("iq_a 3e-5", "iq_a") for line in lines], "not a key and a number"),
     ("rev_order", lambda lines: [line.replace("rev_off_v 0.08", "rev_off_v 0.04") for line in lines],
      "rev_off_v must lie above rev_on_v"),
-    ("empty", lambda lines: [], "24 missing keys"),
+    ("missing_table_point", lambda lines: [line for line in lines if not line.startswith("off_drain_a_13 ")],
+     "missing key off_drain_a_13"),
+    ("unknown_table_point", lambda lines: lines + ["off_vin_v_14 6.0\n"], "unknown key off_vin_v_14"),
+    ("table_order", lambda lines: [line.replace("off_vin_v_7 2.45", "off_vin_v_7 2.0") for line in lines],
+     "off_vin_v must rise from point to point"),
+    ("negative_handover", lambda lines: [line.replace("iset_handover_v 0.02", "iset_handover_v -0.02")
+                                         for line in lines], "iset_handover_v must not be negative"),
+    ("soft_fixed_too_long", lambda lines: [line.replace("soft_fixed_s 10e-6", "soft_fixed_s 40e-6")
+                                           for line in lines], "soft_fixed_s must lie below the half-current time"),
+    ("no_soft_rise", lambda lines: [line.replace("soft_rise_s 14e-6", "soft_rise_s 0") for line in lines],
+     "soft_rise_s must be positive"),
+    ("empty", lambda lines: [], "71 missing keys"),
 ])
 def test_bad_parameter_file(point_image, tmp_path, name, change, message):
     variant = write_variant(tmp_path, name + ".txt", change)
@@ -206,7 +270,7 @@ def test_bad_parameter_file(point_image, tmp_path, name, change, message):
 
 def test_garbled_parameter_file(point_image):
     code, output = run(point_image, *point_args(GARBLED))
-    assert code != 0 and "line 9: not a key and a number" in output, output
+    assert code != 0 and "line 11: not a key and a number" in output, output
 
 
 def test_missing_parameter_file(point_image, tmp_path):

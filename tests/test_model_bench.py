@@ -186,7 +186,8 @@ def test_write_parameters(tmp_path):
     pairs = dict(line.split() for line in lines[1:])
     assert list(pairs) == model.PARAMETERS
     assert float(pairs["rset_ohm"]) == 1.0
-    assert float(pairs["drain_a"]) == float(len(model.PARAMETERS))
+    assert float(pairs[model.PARAMETERS[-1]]) == float(len(model.PARAMETERS))
+    assert "off_drain_a_13" in pairs and "drain_a" not in pairs
 
 
 def test_write_parameters_missing_key_fails(tmp_path):
@@ -232,3 +233,251 @@ def test_run_deck_reads_its_figures(tmp_path, monkeypatch):
     (fake / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", str(fake))
     assert model.run_deck(str(tmp_path), "probe", "probe\n.end\n", ["ibat_a"]) == {"ibat_a": 1.5e-3}
+
+
+# deck fields
+
+def test_fill_known_answer():
+    assert model.fill("VIN vin 0 {vdd}\n.include \"{header}\"\n", {"vdd": 5.0, "header": "h.spice"}) == \
+        "VIN vin 0 5.0\n.include \"h.spice\"\n"
+
+
+def test_fill_missing_field_fails():
+    with pytest.raises(model.BenchError, match="no value for deck field cell"):
+        model.fill("VBATT cellnode 0 {cell}\n", {"vdd": 5.0})
+
+
+def test_every_deck_fills(tmp_path):
+    # each deck of the bench has a title line and takes its fields from the settings the bench gives
+    for name in ("model_blocks.sp", "model_blocks_tran.sp", "model_off.sp", "model_charger.sp", "model_cell.sp",
+                 "model_soft.sp", "model_drain.sp"):
+        with open(os.path.join(model.BENCHES, name)) as handle:
+            text = handle.read()
+        assert text.splitlines()[0] and not text.startswith(("*", ".")), name
+        fields = set(model.FIELD.findall(text))
+        assert model.fill(text, {field: 1 for field in fields}).count("{") == 0
+
+
+def test_deck_missing_file_fails():
+    with pytest.raises(model.BenchError, match="no such deck"):
+        model.deck("model_none.sp", {})
+
+
+def test_staircase_known_answer():
+    assert model.staircase([0.0, 2.0, 3.6], 50e-6) == "0 0 5e-05 0 5.1e-05 2 0.0001 2 0.000101 3.6"
+
+
+# held levels and the link-off table
+
+def held(levels, currents, hold=40e-6, settle=None):
+    """Staircase of input levels with a current per level, each stepping just after the end of the hold
+    before it as the deck's edges do; settle adds a decay that lasts into the hold."""
+    time = np.linspace(0, len(levels) * hold, len(levels) * 400 + 1)
+    index = np.clip(np.ceil(time / hold - 1e-9).astype(int) - 1, 0, len(levels) - 1)
+    vin = np.array(levels)[index]
+    current = np.array(currents)[index]
+    if settle is not None:
+        current = current + settle * np.exp(-(time - index * hold) / (0.5 * hold))
+    return time, vin, current
+
+
+def test_held_levels_known_answer():
+    time, vin, current = held([0.0, 2.0, 3.6], [9e-9, 13e-9, 52e-9])
+    levels, means = model.held_levels(time, vin, {"drain": current}, 40e-6, 3)
+    assert levels == pytest.approx([0.0, 2.0, 3.6])
+    assert means["drain"] == pytest.approx([9e-9, 13e-9, 52e-9])
+
+
+def test_held_levels_unsettled_fails():
+    time, vin, current = held([0.0, 2.0, 3.6], [9e-9, 13e-9, 52e-9], settle=1e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        model.held_levels(time, vin, {"drain": current}, 40e-6, 3)
+
+
+def test_held_levels_short_run_fails():
+    time, vin, current = held([0.0, 2.0], [9e-9, 13e-9])
+    with pytest.raises(MeasureError, match="before its 3 holds"):
+        model.held_levels(time, vin, {"drain": current}, 40e-6, 3)
+
+
+def test_held_levels_moving_input_fails():
+    time, vin, current = held([0.0, 2.0, 3.6], [9e-9, 13e-9, 52e-9])
+    vin = vin + 0.1 * np.sin(2e6 * time)
+    with pytest.raises(MeasureError, match="not held"):
+        model.held_levels(time, vin, {"drain": current}, 40e-6, 3)
+
+
+def test_off_table_known_answer():
+    # below the cell the rail is fed from the cell, above it from the input
+    values = model.off_table([0.0, 3.5, 5.5], 4.2, [-9e-9, 3e-7, 7e-7], [8e-9, 2e-9, 4e-9], [1e-9, 5e-8, -3e-9])
+    assert values["off_vin_v_1"] == 3.5
+    assert values["off_drain_a_0"] == pytest.approx(9e-9)
+    assert values["off_drain_a_1"] == pytest.approx(5.2e-8)
+    assert values["off_iin_a_1"] == pytest.approx(3e-7)
+    assert values["off_drain_a_2"] == pytest.approx(-3e-9)
+    assert values["off_iin_a_2"] == pytest.approx(7.04e-7)
+
+
+def test_off_table_level_at_cell_fails():
+    with pytest.raises(MeasureError, match="within 50 mV"):
+        model.off_table([0.0, 4.2], 4.2, [0, 0], [0, 0], [0, 0])
+
+
+def test_off_table_falling_levels_fail():
+    with pytest.raises(MeasureError, match="do not rise"):
+        model.off_table([0.0, 3.5, 2.0], 4.2, [0, 0, 0], [0, 0, 0], [0, 0, 0])
+
+
+# soft start
+
+def soft_start(delay, rise, final=10e-3, enable_at=1.003e-6, stop=120e-6, start=1e-6):
+    """EN step at enable_at, then a smooth-step rise of the current after delay."""
+    time = np.linspace(0, stop, 120001)
+    x = np.clip((time - enable_at - delay) / rise, 0, 1)
+    current = final * x * x * (3 - 2 * x) - 1.5e-6
+    enable = np.where(time >= enable_at, 5.0, 0.0)
+    return time, current, enable
+
+
+def test_soft_start_times_known_answer():
+    time, current, enable = soft_start(25e-6, 14e-6)
+    times = model.soft_start_times(time, current, enable, 1e-6, 5.0)
+    assert times["enable_s"] == pytest.approx(3e-9, abs=2e-9)
+    assert times["half_s"] == pytest.approx(3e-9 + 32e-6, abs=5e-9)
+    assert times["rise_s"] == pytest.approx(14e-6, rel=2e-3)
+    assert times["delay_s"] == pytest.approx(25e-6, rel=2e-3)
+
+
+def test_soft_start_times_rise_not_delay():
+    # a longer rise with the same half time moves delay and rise apart, not the half time
+    time, current, enable = soft_start(20e-6, 24e-6)
+    times = model.soft_start_times(time, current, enable, 1e-6, 5.0)
+    assert times["half_s"] == pytest.approx(32.003e-6, abs=5e-9)
+    assert times["rise_s"] == pytest.approx(24e-6, rel=2e-3)
+    assert times["delay_s"] == pytest.approx(20e-6, rel=2e-3)
+
+
+def test_soft_start_times_unsettled_fails():
+    time, current, enable = soft_start(25e-6, 14e-6, stop=45e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        model.soft_start_times(time, current, enable, 1e-6, 5.0)
+
+
+def test_soft_start_times_no_current_fails():
+    time, current, enable = soft_start(25e-6, 14e-6, final=0.0)
+    with pytest.raises(MeasureError, match="no charge current"):
+        model.soft_start_times(time, current, enable, 1e-6, 5.0)
+
+
+def test_soft_start_times_no_enable_fails():
+    time, current, _ = soft_start(25e-6, 14e-6)
+    with pytest.raises(MeasureError):
+        model.soft_start_times(time, current, np.zeros_like(time), 1e-6, 5.0)
+
+
+def soft_half(drive, fixed=10.8e-6, slope=16.6e-6, knee=0.76):
+    return fixed + slope / min(drive, knee)
+
+
+def test_soft_start_fit_known_answer():
+    points = [(drive, soft_half(drive)) for drive in (1.0, 0.4, 0.2)]
+    fit = model.soft_start_fit(points)
+    assert fit["soft_fixed_s"] == pytest.approx(10.8e-6)
+    assert fit["soft_knee_v"] == pytest.approx(0.76)
+
+
+def test_soft_start_fit_any_order():
+    points = [(drive, soft_half(drive)) for drive in (0.2, 1.0, 0.4)]
+    assert model.soft_start_fit(points)["soft_knee_v"] == pytest.approx(0.76)
+
+
+def test_soft_start_fit_knee_below_middle_fails():
+    points = [(1.0, soft_half(1.0, knee=0.3)), (0.4, soft_half(0.4, knee=0.3)), (0.2, soft_half(0.2, knee=0.3))]
+    with pytest.raises(MeasureError):
+        model.soft_start_fit(points)
+
+
+def test_soft_start_fit_shorter_at_low_drive_fails():
+    with pytest.raises(MeasureError, match="does not lengthen"):
+        model.soft_start_fit([(1.0, 30e-6), (0.4, 50e-6), (0.2, 40e-6)])
+
+
+def test_soft_start_fit_two_points_fail():
+    with pytest.raises(MeasureError, match="three"):
+        model.soft_start_fit([(1.0, 30e-6), (0.4, 50e-6)])
+
+
+# comparisons
+
+def test_relative_error_known_answer():
+    assert model.relative_error_pct(1.02e-3, 1e-3) == pytest.approx(2.0)
+    assert model.relative_error_pct(0.98e-3, 1e-3) == pytest.approx(-2.0)
+    assert model.relative_error_pct(-9e-9, -1e-8) == pytest.approx(-10.0)
+
+
+def test_relative_error_zero_reference_fails():
+    with pytest.raises(MeasureError):
+        model.relative_error_pct(1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        model.relative_error_pct(math.nan, 1e-3)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert model.worst([3.0, -7.5, 5.0]) == -7.5
+    assert model.worst([-7.5, 5.0, 3.0]) == -7.5
+    assert model.worst([-2.0, 8.0]) == 8.0
+    assert model.worst([8.0, -2.0]) == 8.0
+
+
+def test_worst_empty_or_nan_fails():
+    with pytest.raises(MeasureError):
+        model.worst([])
+    with pytest.raises(MeasureError):
+        model.worst([1.0, math.nan])
+
+
+def test_bisect_falling_known_answer():
+    # a taper that falls 10 mA per mV from 4.197 V
+    def current(bat):
+        return min(max(10e-3 * (1 - (bat - 4.197) / 1e-3), 0.0), 10e-3)
+    assert model.bisect_falling(current, 4.1, 4.25, 5e-3, 40) == pytest.approx(4.1975, abs=1e-9)
+
+
+def test_bisect_rising_function_fails():
+    with pytest.raises(MeasureError, match="does not fall"):
+        model.bisect_falling(lambda bat: bat, 4.1, 4.25, 4.2, 10)
+
+
+def test_offset_at_known_answer():
+    values = {"iset_vctl_low_v": 0.2, "iset_vctl_high_v": 1.0, "iset_offset_low_v": 1e-3, "iset_offset_high_v": 3e-3}
+    assert model.offset_at(values, 0.6) == pytest.approx(2e-3)
+    assert model.offset_at(values, 0.1) == pytest.approx(1e-3)
+    assert model.offset_at(values, 1.2) == pytest.approx(3e-3)
+
+
+# garbled inputs
+
+def test_held_levels_nan_fails():
+    time, vin, current = held([0.0, 2.0, 3.6], [9e-9, 13e-9, 52e-9])
+    current[500] = math.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.held_levels(time, vin, {"drain": current}, 40e-6, 3)
+
+
+def test_off_table_nan_or_ragged_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        model.off_table([0.0, 3.5], 4.2, [0, math.nan], [0, 0], [0, 0])
+    with pytest.raises(MeasureError, match="length"):
+        model.off_table([0.0, 3.5], 4.2, [0, 0], [0], [0, 0])
+
+
+def test_soft_start_times_nan_fails():
+    time, current, enable = soft_start(25e-6, 14e-6)
+    current[100] = math.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.soft_start_times(time, current, enable, 1e-6, 5.0)
+
+
+def test_soft_start_fit_nan_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        model.soft_start_fit([(1.0, 30e-6), (0.4, math.nan), (0.2, 90e-6)])

@@ -8,6 +8,7 @@ module tb_charge;
   localparam integer CSV_EVERY = 10;
   localparam integer BISECTIONS = 40;
   localparam real TERMINATION_A = 0.4e-3;
+  localparam real START_LIMIT_NS = 2.0e6;
 
   // cell
   localparam real CAPACITY_C = 8.0e-3 * 3600.0;
@@ -135,13 +136,14 @@ module tb_charge;
 
     // The link detector turns off pulloff_s after the last pulse, so an hour of
     // 13.56 MHz pulses cannot run. Each step of cell time gives a short burst of
-    // VG1 edges, waits until the release has passed, then bisects on V(BAT) for the
-    // voltage where the model's ibat and the cell current agree, and integrates the
-    // cell over the step with that current. The cv gain makes a fixed-point
-    // iteration unstable, hence the bisection.
+    // VG1 edges, waits until the release and the first soft start have passed, then
+    // bisects on V(BAT) for the voltage where the model's ibat and the cell current
+    // agree, and integrates the cell over the step with that current. The cv gain
+    // makes a fixed-point iteration unstable, hence the bisection.
     for (step = 0; step < STEP_LIMIT && !done; step = step + 1) begin
       burst_start = $realtime;
-      while ($realtime < burst_start + 1.0e9 * dut.release_s + PERIOD) begin
+      while ($realtime < burst_start + 1.0e9 * dut.release_s + PERIOD
+             || (dut.en === 1'b1 && !dut.soft_done && $realtime < burst_start + START_LIMIT_NS)) begin
         vg1 = 1'b1;
         #(PERIOD / 2.0);
         vg1 = 1'b0;
@@ -149,6 +151,8 @@ module tb_charge;
       end
       if (dut.en !== 1'b1)
         $fatal(1, "tb_charge: the link is not on at step %0d", step);
+      if (!dut.soft_done)
+        $fatal(1, "tb_charge: the soft start has not ended at step %0d", step);
 
       // terminal voltage
       rest_v = ocv(soc) + v_rc;
