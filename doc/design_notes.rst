@@ -332,3 +332,39 @@ sweep sets its own input and was not run there.
      - 0.208
      - 0.199
      - 0.202
+
+Model checked away from its fit points
+--------------------------------------
+
+Soft start set by the control voltage
+   The first soft start of the model was a fixed delay and rise after EN. Whole-charger runs at
+   the typical corner showed that the time to half the current depends on VCTL and hardly on the
+   range: 32.6 us at 1.0 V, 38.4 us at 0.6 V, 52.3 us at 0.4 V and 93.8 us at 0.2 V on the high
+   range, and within 2% of these on the low range. The first stage of chg_iset slews the gate
+   with a current of about VCTL over its degeneration until the tail saturates, near 0.76 V. The
+   model's start now stretches as t0 + K / min(drive, knee), fitted from three runs on the high
+   range (10, 4 and 2 mA), and is compared on the low range at 0.75 and 1.5 mA.
+
+Soft-start runs too short at the fast corner
+   The soft-start runs first stopped at 1.5 times the half time of the 10 mA run, scaled for the
+   drive. At the fast corner the last few percent of the current arrive slowly, and the 1.5 mA run
+   ended before its current had settled to 1%, so the bench stopped. The runs now last twice as
+   long, which adds about 4 s at the typical corner.
+
+Soft start worked out again after it had ended
+   The model first took the progress of the soft start from the present drive at every step. When
+   the drive fell after the start (a full cell, or a lower VCTL), the stretched time put the start
+   back before its delay and the current fell to zero. This hid a planted bug of the full-cell
+   current. The start now ends for good once its progress reaches one, until EN next rises.
+
+Input part-way above the cell with the link off
+   With the link off and the input 0.3 V above a 4.2 V cell, the well block passes about 7 uA into
+   the cell, slowly decaying (about 6 uA in the whole charger at the typical corner), while at
+   5.5 V the current is a few nanoamperes. The level does not settle within a 40 us hold, so the
+   link-off table of the model stops at 4.1 V below the cell and takes its last point at 5.5 V.
+   The model interpolates straight between the two and does not show the current near 4.5 V.
+
+Held levels read past the end of the run
+   The window at the end of the last held level was computed as the level count times the hold
+   and lay a rounding step past the last time point, so the mean was refused. The window now ends
+   at the last time point.
