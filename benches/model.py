@@ -40,7 +40,7 @@ FULL_CELL = 4.25
 TAPER_CC_CELL = 4.1
 TAPER_SPAN = 0.2
 TAPER_BISECTIONS = 18
-MODEL_BISECTIONS = 30
+MODEL_BISECTIONS = 24
 
 # soft start: fitted on the high range at three currents, compared on the low range at two
 SOFT_FIT = [(10e-3, 1, 2000), (4e-3, 1, 2000), (2e-3, 1, 2000)]
