@@ -8,7 +8,8 @@ VOFFHI offhi 0 PWL({rail_steps})
 VOFFCELL offcell 0 {cell}
 VOFFD18 offd18 0 {vdd18}
 
-* every block in its off state, gates pulled up to the well rail, bias outputs and EN at GND
+* every block in its off state, gates pulled up to the well rail, bias outputs and EN at GND;
+* the detector's leak gate sits on the input, where the stopped bias holds it
 XCORE offin offcell offhi offhi offhi 0 0 0 chg_core
 XWELL offin offcell offwell offrev 0 chg_well
 CWELL offwell 0 20p
@@ -29,6 +30,6 @@ let rail_a = -i(VOFFHI)
 let cell_a = -i(VOFFCELL)
 set wr_singlescale
 set wr_vecnames
-wrdata off.dat time_s vin_v input_a rail_a cell_a
+wrdata {table} time_s vin_v input_a rail_a cell_a
 .endc
 .end
