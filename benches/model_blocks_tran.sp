@@ -26,11 +26,16 @@ CWHI whi 0 20p
 * range input, logic supply ramped up with RANGE on it
 VR18 r18 0 PWL(0 0 2u 0 {range_top} {vdd18})
 RRANGE r18 rrange 1k
-* EN starts low, so the level shifter starts from its reset state
+* EN starts low, so the level shifter starts from its reset state; the range's own bias feeds
+* the VDD18 detector
 VREN ren 0 PWL(0 0 0.5u 0 1u {vdd})
 VRHI rhi 0 {vdd}
 VRGA rga 0 1.0
-XRANGE r18 rrange ren rga rgb rhi 0 chg_range
+XBIASR rhi ren rbeq rbcc rbcv rleak 0 chg_bias
+XLREQ rbeq rbeq 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XLRCC rbcc rbcc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XLRCV rbcv rbcv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XRANGE rhi r18 rrange ren rleak rvddok rga rgb rhi 0 chg_range
 CRGB rgb 0 1p
 
 .control
