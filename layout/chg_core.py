@@ -23,8 +23,13 @@ COLUMNS = 69
 CENTRE_ROW = ROWS // 2
 CENTRE_COLUMN = COLUMNS // 2
 
+# Every row is one diffusion: an end dummy, 34 units, an off finger, the centre unit, an off
+# finger, 34 units and an end dummy. The off fingers keep the sense drain apart from the next
+# pass drain; one on each side keeps the centre unit at the middle of the row.
+OFF_L = 0.5
+FINGERS = ["end"] + ["unit"] * CENTRE_COLUMN + ["off", "centre", "off"] + ["unit"] * CENTRE_COLUMN + ["end"]
+
 STRIP = 0.29
-BREAK = 0.4
 ROW_PITCH = UNIT_W + 1.2
 HEAD = 0.485
 TAIL = 0.2
@@ -33,10 +38,14 @@ PITCH = 0.36
 TRACK = 0.8
 SPINE = 1.2
 
-# well tap bands below the rows listed, symmetric about the middle row, keep every unit within
-# 15 um of a tap
-BANDS = (5, 10, 15, 16, 21, 26)
+# well tap bands below the rows listed, symmetric about the middle row and clear of its
+# neighbours, keep every unit within 15 um of a tap
+BANDS = (3, 8, 13, 18, 23, 28)
 BAND = 1.25
+
+# substrate ring round the array well
+RING_GAP = 1.0
+RING = 0.6
 
 
 def snap(value):
@@ -88,14 +97,17 @@ class Canvas:
         return self.cell.dbbox()
 
 
-# one diffusion of fingers, each gate contacted on a head above it
-def island(canvas, x0, y0, width, lengths, implant):
+# One diffusion of fingers, each gate contacted on a head above it. A gate shorter than its slot
+# is centred in it, so the strips beside it widen and the fingers after it keep their places.
+# Open gates get no head and are tied elsewhere.
+def island(canvas, x0, y0, width, lengths, implant, slots=None, open_gates=()):
     strips, gates = [], []
     x = x0
-    for length in lengths:
+    for length, slot in zip(lengths, slots or lengths):
         strips.append(x + STRIP / 2)
-        gates.append((x + STRIP, x + STRIP + length))
-        x += STRIP + length
+        left = x + STRIP + (slot - length) / 2
+        gates.append((left, left + length))
+        x += STRIP + slot
     strips.append(x + STRIP / 2)
     canvas.rect("diff", x0, y0, x + STRIP, y0 + width)
     canvas.rect(implant, x0 - 0.125, y0 - 0.125, x + STRIP + 0.125, y0 + width + 0.125)
@@ -112,15 +124,20 @@ def island(canvas, x0, y0, width, lengths, implant):
         canvas.rect("met1", centre - 0.16, bottom - 0.06, centre + 0.16, top + 0.06)
 
     head = y0 + width + 0.235
-    for left, right in gates:
+    heads = []
+    for k, (left, right) in enumerate(gates):
         canvas.rect("poly", left, y0 - TAIL, right, y0 + width + HEAD)
+        if k in open_gates:
+            heads.append(None)
+            continue
         count = max(1, int((right - left - 0.4 - CUT) / PITCH + 1e-6) + 1)
         span = (count - 1) * PITCH + CUT
         start = snap((left + right - span) / 2)
         canvas.cuts("licon", start, head, start + span, head + CUT)
         canvas.rect("npc", start - 0.1, head - 0.1, start + span + 0.1, head + CUT + 0.1)
         canvas.rect("li", start - 0.08, head, start + span + 0.08, head + CUT)
-    return strips, gates, x + STRIP
+        heads.append((start, start + span))
+    return strips, gates, x + STRIP, heads
 
 
 def tap(canvas, x1, y1, x2, y2, implant, metal=True):
@@ -131,6 +148,16 @@ def tap(canvas, x1, y1, x2, y2, implant, metal=True):
     if metal:
         canvas.cuts("mcon", x1 + 0.14, y1 + 0.14, x2 - 0.14, y2 - 0.14)
         canvas.rect("met1", x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+
+
+# a tap band across the array, broken where the off-gate stripes cross it
+def band_tap(canvas, x1, y1, x2, y2, stripes):
+    edges = [x1]
+    for left, right in stripes:
+        edges += [left - 0.3, right + 0.3]
+    edges.append(x2)
+    for k in range(0, len(edges), 2):
+        tap(canvas, edges[k], y1, edges[k + 1], y2, "nsdm")
 
 
 # Every fourth unit in row-major order is A, and the pattern is point-symmetric about the sense
@@ -145,22 +172,37 @@ def segment_of(row, column):
     return "A" if index % 4 == 0 else "B"
 
 
-# pass rows between a dummy row above and below, each row a dummy at either end
+# Nets of the strips of a unit row, left to right. Units alternate in direction, so each strip
+# is shared by two fingers, and an end dummy or off finger repeats the net of its inner strip.
+def strip_nets(sense_row):
+    nets = ["VIN"]
+    for kind in FINGERS:
+        if kind in ("end", "off") and nets[-1] != "SENSE":
+            nets.append(nets[-1])
+        elif kind == "off":
+            nets.append("BAT")
+        elif kind == "centre":
+            nets.append("SENSE" if sense_row else "BAT")
+        else:
+            nets.append("BAT" if nets[-1] == "VIN" else "VIN")
+    assert nets[FINGERS.index("centre")] == "VIN" and nets[-1] == "BAT"
+    return nets
+
+
+# pass rows between a dummy row above and below, each row one diffusion
 def draw_array(canvas, x0, spines):
-    half = CENTRE_COLUMN + 1
-    starts = [x0]
-    starts.append(starts[0] + half * (UNIT_L + STRIP) + STRIP + BREAK)
-    starts.append(starts[1] + UNIT_L + 2 * STRIP + BREAK)
-    lengths = [[UNIT_L] * half, [UNIT_L], [UNIT_L] * half]
-    x_last = starts[2] + half * (UNIT_L + STRIP) + STRIP
+    lengths = [OFF_L if kind == "off" else UNIT_L for kind in FINGERS]
+    offs = [k for k, kind in enumerate(FINGERS) if kind == "off"]
+    centre = FINGERS.index("centre")
     rows = ROWS + 2
     lanes = []
     sense = None
+    stripes = []
 
     y = 0.0
     for r in range(rows):
         if r in BANDS:
-            tap(canvas, x0 - 0.65, y + 0.05, x_last + 0.65, y + 0.65, "nsdm")
+            band_tap(canvas, x0 - 0.65, y + 0.05, x_last + 0.65, y + 0.65, stripes)
             canvas.rect("li", x0 - 1.19, y + 0.11, x_last + 1.19, y + 0.59)
             canvas.rect("met1", x0 - 0.57, y + 0.13, x_last + 1.17, y + 0.57)
             y += BAND
@@ -171,52 +213,55 @@ def draw_array(canvas, x0, spines):
         line_a = (y + UNIT_W + 0.15, y + UNIT_W + 0.49)
         line_b = (y + UNIT_W + 0.63, y + UNIT_W + 0.97)
         head = y + UNIT_W + 0.235
+        sense_row = row == CENTRE_ROW
+        row_lengths = list(lengths)
+        if sense_row:
+            row_lengths[centre] = SENSE_L
+        strips, gates, x_last, heads = island(canvas, x0, y, UNIT_W, row_lengths, "psdm", lengths,
+                                              () if dummy else offs)
+        if not stripes:
+            stripes = [gates[k] for k in offs]
+
+        # strips: sources on VIN, drains on BAT, the sense drain on its own pad
+        nets = strip_nets(sense_row)
+        for k, middle_x in enumerate(strips):
+            if dummy:
+                strip_lanes = ["BAT", "VIN"]
+            elif nets[k] == "SENSE":
+                sense = (middle_x, y)
+                strip_lanes = ["BAT"]
+            else:
+                strip_lanes = [nets[k]]
+            for net in strip_lanes:
+                middle = sum(lane[net]) / 2
+                canvas.via1(middle_x, middle - 0.3)
+                canvas.via1(middle_x, middle + 0.3)
+
+        # gates: A on the lower line, B through a tab to the upper one, end dummies tied to their
+        # outer strips, off fingers on the poly stripes
         column = 0
-        drains = []
-        for number in range(3):
-            fingers = [SENSE_L] if number == 1 and row == CENTRE_ROW else lengths[number]
-            strips, gates, _ = island(canvas, starts[number], y, UNIT_W, fingers, "psdm")
-
-            # strips: sources on VIN, drains on BAT, the sense drain on its own pad
-            last = len(strips) - 1
-            for k, centre in enumerate(strips):
-                if dummy:
-                    nets = ["BAT", "VIN"]
-                elif number == 0:
-                    nets = ["VIN" if k == 0 or k % 2 else "BAT"]
-                elif number == 1:
-                    nets = ["VIN" if k == 0 else "BAT"]
-                else:
-                    nets = ["VIN" if k == last or k % 2 == 0 else "BAT"]
-                if number == 1 and k == 1 and row == CENTRE_ROW:
-                    sense = (centre, y)
-                if nets == ["BAT"]:
-                    drains.append(centre)
-                for net in nets:
-                    middle = sum(lane[net]) / 2
-                    canvas.via1(centre, middle - 0.3)
-                    canvas.via1(centre, middle + 0.3)
-
-            # gates: A on the lower line, B through a tab to the upper one, edge dummies tied off
-            for k, (left, right) in enumerate(gates):
-                centre = (left + right) / 2
-                edge = (number == 0 and k == 0) or (number == 2 and k == last - 1)
-                if dummy:
-                    kind = "A"
-                elif edge:
-                    kind = "tie"
-                else:
-                    kind = segment_of(row, column)
-                    column += 1
-                if kind == "tie":
-                    outer = left - STRIP / 2 if number == 0 else right + STRIP / 2
-                    canvas.rect("li", min(outer - CUT / 2, left), head, max(outer + CUT / 2, right), head + CUT)
-                    canvas.rect("li", outer - CUT / 2, y + UNIT_W - 0.4, outer + CUT / 2, head + CUT)
-                elif kind in ("A", "S"):
-                    canvas.cuts("mcon", centre - 1.0, head, centre + 1.0, head + CUT)
-                else:
-                    canvas.rect("li", centre - 0.165, head, centre + 0.165, y + UNIT_W + 0.965)
-                    canvas.cuts("mcon", centre - 0.085, y + UNIT_W + 0.715, centre + 0.085, y + UNIT_W + 0.885)
+        for k, (left, right) in enumerate(gates):
+            middle_x = (left + right) / 2
+            if dummy:
+                kind = "A"
+            elif FINGERS[k] == "end":
+                kind = "tie"
+            elif FINGERS[k] == "off":
+                continue
+            else:
+                kind = segment_of(row, column)
+                column += 1
+            if kind == "tie":
+                outer = strips[0] if k == 0 else strips[-1]
+                canvas.rect("li", min(outer - CUT / 2, left), head, max(outer + CUT / 2, right), head + CUT)
+                canvas.rect("li", outer - CUT / 2, y + UNIT_W - 0.4, outer + CUT / 2, head + CUT)
+            elif kind in ("A", "S"):
+                start, end = heads[k]
+                canvas.cuts("mcon", max(start, middle_x - 1.0), head, min(end, middle_x + 1.0), head + CUT)
+            else:
+                canvas.rect("li", middle_x - 0.165, head, middle_x + 0.165, y + UNIT_W + 0.965)
+                canvas.cuts("mcon", middle_x - 0.085, y + UNIT_W + 0.715, middle_x + 0.085, y + UNIT_W + 0.885)
+        assert dummy or column == COLUMNS
 
         # gate lines to the spines at the left edge
         for span, net in ((line_a, "GA"), (line_b, "GB")):
@@ -224,17 +269,23 @@ def draw_array(canvas, x0, spines):
             canvas.rect("met1", spines["GA"][0], span[0], x_last, span[1])
             canvas.cuts("via1", spines[net][0] + 0.1, span[0], spines[net][1] - 0.1, span[1], 0.15, 0.32)
 
-        # lanes; the middle row's drain lane is cut around the sense drain
+        # lanes; the middle row's drain lane is cut around the sense drain, whose off finger leaves
+        # only 0.5 um to the next drain strip
         for net in ("BAT", "VIN"):
             low, high = lane[net]
             left_end = spines["VHI"][0] if dummy else x0
-            if sense and sense[1] == y and net == "BAT":
+            if sense_row and net == "BAT":
                 canvas.rect("met2", left_end, low, sense[0] - 2.0, high)
-                canvas.rect("met2", sense[0] + 2.0, low, x_last, high)
+                canvas.rect("met2", sense[0] + 0.6, low, x_last, high)
             else:
                 canvas.rect("met2", left_end, low, x_last, high)
         canvas.rect("psdm", x0 - 0.125, y - 0.125, x_last + 0.125, y + UNIT_W + 0.125)
         y += ROW_PITCH
+
+    # The off gates of every row are one poly stripe each, tied to VHI at the dummy rows, so no
+    # gate line has to be cut for them.
+    for left, right in stripes:
+        canvas.rect("poly", left, -TAIL, right, y - ROW_PITCH + UNIT_W + HEAD)
     return lanes, sense, x_last
 
 
@@ -253,7 +304,7 @@ def device_row(canvas, x0, base, width, islands, implant, spine_x):
 
     x = x0
     for lengths, gate_list, strip_list in islands:
-        strips, gates, x_end = island(canvas, x, y0, width, lengths, implant)
+        strips, gates, x_end, _ = island(canvas, x, y0, width, lengths, implant)
         for centre, net in zip(strips, strip_list):
             canvas.rect("met1", centre - 0.16, below[net], centre + 0.16, y0 + 0.3)
             canvas.via1(centre, below[net] + 0.2)
@@ -302,6 +353,23 @@ def main():
     canvas.cuts("via1", spines["VHI"][0] + 0.1, ring[1] + 0.2, spines["VHI"][1] - 0.1, ring[1] + 0.4, 0.15, 0.32)
     canvas.rect("nwell", ring[0] - 0.33, ring[1] - 0.33, ring[2] + 0.33, ring[3] + 0.33)
 
+    # Substrate ring of p tap round the well, strapped on li and metal 1 all round and tied to the
+    # equaliser's ground spine. It takes the hole current of p diffusion that forward-biases at an
+    # input cut. The spines lie inside it on the left, so only metal 2 crosses it.
+    well_edge = (ring[0] - 0.33, ring[1] - 0.33, ring[2] + 0.33, ring[3] + 0.33)
+    outer = (-RING_GAP - RING, well_edge[1] - RING_GAP - RING, well_edge[2] + RING_GAP + RING,
+             well_edge[3] + RING_GAP + RING)
+    substrate = [(outer[0], outer[1] + RING, outer[0] + RING, outer[3] - RING),
+                 (outer[2] - RING, outer[1] + RING, outer[2], outer[3] - RING),
+                 (outer[0], outer[1], outer[2], outer[1] + RING),
+                 (outer[0], outer[3] - RING, outer[2], outer[3])]
+    for x1, y1, x2, y2 in substrate:
+        tap(canvas, x1, y1, x2, y2, "psdm")
+    canvas.rect("li", outer[0] + 0.06, outer[1] + 0.06, outer[0] + RING - 0.06, outer[3] - 0.06)
+    canvas.rect("li", outer[2] - RING + 0.06, outer[1] + 0.06, outer[2] - 0.06, outer[3] - 0.06)
+    canvas.rect("met1", outer[0] + 0.08, outer[1] + 0.08, outer[0] + RING - 0.08, outer[3] - 0.08)
+    canvas.rect("met1", outer[2] - RING + 0.08, outer[1] + 0.08, outer[2] - 0.08, outer[3] - 0.08)
+
     # Six source and six drain straps of metal 3 are collected on metal 4 over the top rows (VIN)
     # and the bottom rows (BAT). At 10 mA a strap carries 0.83 mA along 142 um of 4 um metal 3
     # (0.047 ohm/sq), which drops about 0.7 mV. A collector is 12.7 um of metal 4 fed at the
@@ -325,12 +393,22 @@ def main():
             canvas.cuts("via3", centre - 1.9, bottom + 0.09, centre + 1.9, upper - 0.09, 0.2, 0.4)
 
     # equaliser column right of the array, spines right of its rows
-    x_ota = x_last + 5.5
+    # The equaliser's NMOS keep 10 um from the array well, outside the substrate ring.
+    x_ota = well_edge[2] + 10.0
     order = ["GND", "OUT", "VIN", "IBEQ", "TAIL", "PBIAS", "PCASC", "FOLD1", "FOLD2", "MIRROR",
              "BAT", "SENSE", "ISNS"]
     spine_x = {net: x_ota + 36.0 + k * SPINE for k, net in enumerate(order)}
     for net, x in spine_x.items():
         canvas.rect("met3", x - 0.3, 0.0, x + 0.3, top)
+
+    # substrate ring to the ground spine
+    gnd = spine_x["GND"]
+    canvas.rect("met1", outer[2] - RING + 0.08, outer[1] + 0.08, gnd + 0.5, outer[1] + RING - 0.08)
+    canvas.rect("met2", gnd - 0.5, outer[1] + 0.05, gnd + 0.5, outer[1] + RING - 0.05)
+    canvas.rect("met3", gnd - 0.3, outer[1] + 0.05, gnd + 0.3, 0.0)
+    canvas.via1(gnd - 0.2, outer[1] + RING / 2)
+    canvas.via1(gnd + 0.2, outer[1] + RING / 2)
+    canvas.via2(gnd, outer[1] + RING / 2)
     for net in ("GND", "IBEQ", "ISNS"):
         canvas.label("met3", net, spine_x[net] - 0.3, top - 5.0, spine_x[net] + 0.3, top - 4.0)
 
@@ -344,8 +422,8 @@ def main():
 
     # Kelvin lines from the sense drain and from the drain lane beside it
     xs, ys = sense
-    canvas.stack(xs - 0.8, ys + 0.1, xs + 0.8, ys + 1.5, 2, 4)
-    canvas.rect("met4", xs - 0.8, ys + 0.1, spine_x["SENSE"] + 0.5, ys + 1.5)
+    canvas.stack(xs - 0.9, ys + 0.1, xs + 0.42, ys + 1.5, 2, 4)
+    canvas.rect("met4", xs - 0.9, ys + 0.1, spine_x["SENSE"] + 0.5, ys + 1.5)
     canvas.cuts("via3", spine_x["SENSE"] - 0.15, ys + 0.2, spine_x["SENSE"] + 0.15, ys + 1.4, 0.2, 0.4)
     xk = xs + 3.5
     canvas.stack(xk, ys + 0.1, xk + 1.6, ys + 1.65, 2, 3)
@@ -363,15 +441,23 @@ def main():
     canvas.rect("met4", x_ota + 0.7, 25.0, spine_x["OUT"] + 0.5, 29.0)
     canvas.cuts("via3", spine_x["OUT"] - 0.15, 25.2, spine_x["OUT"] + 0.15, 28.8, 0.2, 0.4)
 
-    # equaliser: bias, input pair and output mirror on the substrate
+    # Equaliser: bias, input pair and output mirror on the substrate. The mirror is a quad of two
+    # rows and the input pair two mirrored islands, each with a shorted dummy at either end, so
+    # both halves share their centroid and see the same diffusion lengths.
     base = 56.0
     right = x_ota + 34.0
     base = tap_row(canvas, x_ota, right, base, "psdm", "GND", spine_x) + 1.0
     base = device_row(canvas, x_ota, base, 1.0, [
-        ([8.0] * 4, ["MIRROR"] * 4, ["MIRROR", "GND", "OUT", "GND", "MIRROR"])], "nsdm", spine_x)
+        ([8.0] * 4, ["GND", "MIRROR", "MIRROR", "GND"], ["MIRROR", "MIRROR", "GND", "OUT", "OUT"])],
+        "nsdm", spine_x)
+    base = tap_row(canvas, x_ota, right, base + 0.6, "psdm", "GND", spine_x) + 0.6
+    base = device_row(canvas, x_ota, base + 0.4, 1.0, [
+        ([8.0] * 4, ["GND", "MIRROR", "MIRROR", "GND"], ["OUT", "OUT", "GND", "MIRROR", "MIRROR"])],
+        "nsdm", spine_x)
     base = tap_row(canvas, x_ota, right, base + 0.6, "psdm", "GND", spine_x) + 0.6
     base = device_row(canvas, x_ota, base + 0.4, 5.0, [
-        ([2.0] * 4, ["BAT", "SENSE", "SENSE", "BAT"], ["FOLD1", "TAIL", "FOLD2", "TAIL", "FOLD1"])],
+        ([2.0] * 4, ["GND", "BAT", "SENSE", "GND"], ["FOLD1", "FOLD1", "TAIL", "FOLD2", "FOLD2"]),
+        ([2.0] * 4, ["GND", "SENSE", "BAT", "GND"], ["FOLD2", "FOLD2", "TAIL", "FOLD1", "FOLD1"])],
         "nsdm", spine_x)
     base = tap_row(canvas, x_ota, right, base + 0.6, "psdm", "GND", spine_x) + 0.6
     base = device_row(canvas, x_ota, base + 0.4, 2.0, [
