@@ -19,7 +19,7 @@ signoff:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
 
-test: unit layout signoff
+test: layout unit signoff
 
 sim-%:
 	signoff sim signoff/charger.toml $* --corner $(or $(CORNER),tt)
@@ -71,8 +71,8 @@ layout:
 	@# signoff extract refuses a layout that does not match its schematic. Such a layout gets no
 	@# merged netlist, and the lvs check of the sign-off reports it.
 	-signoff extract -D merged= signoff/chg_core.toml chg_core --to build/extracted/magic
-	test ! -f build/extracted/magic/chg_core.spice || $(PYTHON) layout/merge_units.py \
-		build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
+	test ! -f build/extracted/magic/chg_core.spice || $(LAYOUT_PYTHON) layout/merge_units.py \
+		build/extracted/magic/chg_core.spice build/gds/chg_core.gds build/extracted/chg_core_merged.spice
 
 clean:
 	rm -rf build spec

@@ -371,10 +371,12 @@ def main():
     canvas.rect("met1", outer[2] - RING + 0.08, outer[1] + 0.08, outer[2] - 0.08, outer[3] - 0.08)
 
     # Six source and six drain straps of metal 3 are collected on metal 4 over the top rows (VIN)
-    # and the bottom rows (BAT). At 10 mA a strap carries 0.83 mA along 142 um of 4 um metal 3
-    # (0.047 ohm/sq), which drops about 0.7 mV. A collector is 12.7 um of metal 4 fed at the
-    # middle of its 520 um and drops about 2.4 mV to its ends, so VIN and BAT each lose at most
-    # about 3 mV in the core.
+    # and the bottom rows (BAT). At 10 mA each strap carries about 1.7 mA, fed evenly along 142 um
+    # of 4 um metal 3 (0.047 ohm/sq), and drops about 1.4 mV to its far end. A collector is 14 um
+    # of metal 4 fed at the middle of its 520 um, with three straps on each half, and its
+    # outermost strap lies about 1.8 mV (VIN) or 2.6 mV (BAT) from the middle, because the BAT
+    # straps sit half a pitch further out. The farthest unit thus loses about 3.2 mV on VIN and
+    # 3.9 mV on BAT.
     pitch = (x_last - x0) / 12
     low = lanes[1]["BAT"][0]
     high = lanes[ROWS]["VIN"][1]

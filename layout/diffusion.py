@@ -75,7 +75,10 @@ def measure(path):
     if not os.path.isfile(path):
         raise ValueError("no layout file %s" % path)
     layout = db.Layout()
-    layout.read(path)
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise ValueError("%s is not a readable layout: %s" % (path, error))
     tops = layout.top_cells()
     if len(tops) != 1:
         raise ValueError("%s has %d top cells, not one" % (path, len(tops)))
