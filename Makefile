@@ -66,7 +66,8 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout
 layout:
 	$(LAYOUT_PYTHON) layout/chg_core.py build/gds/chg_core.gds
-	$(LAYOUT_PYTHON) layout/plot.py build/gds/chg_core.gds doc/plots/chg_core_layout.png
+	$(call need,matplotlib)
+	$(PYTHON) layout/plot.py build/gds/chg_core.gds doc/plots/chg_core_layout.png
 	rm -f build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
 	@# signoff extract refuses a layout that does not match its schematic. Such a layout gets no
 	@# merged netlist, and the lvs check of the sign-off reports it.
