@@ -332,3 +332,31 @@ sweep sets its own input and was not run there.
      - 0.208
      - 0.199
      - 0.202
+
+Continuous unit rows of chg_core
+--------------------------------
+
+Off gates with no route to VHI
+   The two gate lines of every row run on metal 1 over the heads of all its fingers, so an off
+   gate in the middle of a row could not reach VHI without cutting them. Each column of off gates
+   is now one poly stripe through all the rows, contacted to VHI in the dummy rows, and the tap
+   bands are broken where the stripes cross them.
+
+One off finger moved the centroid
+   A single off finger beside the sense unit shifted the right half of every row by one pitch,
+   which put the sense unit half a pitch off the centroid of A and of the whole array. An off
+   finger on each side of the centre unit restores the symmetry, and the sense unit then has
+   equal sa and sb.
+
+Sense pad shorted to the drain lane
+   With a 0.5 um off gate between the sense drain and the next drain strip, the 1.6 um metal 2
+   pad of the sense drain reached the drain lane. The merge step's layout measurement found the
+   sense unit in the class of segment A, with its drain on BAT. The pad now ends 0.18 um short of
+   the lane.
+
+No room for end dummies in the output mirror
+   Two 8 um dummies would have made the mirror row 50 um long, beyond the equaliser's spines. The
+   mirror is now a quad of two rows and the input pair two mirrored islands, each with a shorted
+   dummy at both ends, so the two halves share their centroid and see the same diffusion lengths.
+   The equaliser's NMOS carry no sa and sb in the merged netlist, because only the array well is
+   measured.

@@ -25,7 +25,7 @@ CENTRE_COLUMN = COLUMNS // 2
 
 # Every row is one diffusion: an end dummy, 34 units, an off finger, the centre unit, an off
 # finger, 34 units and an end dummy. The off fingers keep the sense drain apart from the next
-# pass drain; one on each side keeps the centre unit at the middle of the row.
+# pass drain, and with one on each side the centre unit stays at the middle of the row.
 OFF_L = 0.5
 FINGERS = ["end"] + ["unit"] * CENTRE_COLUMN + ["off", "centre", "off"] + ["unit"] * CENTRE_COLUMN + ["end"]
 
@@ -269,8 +269,8 @@ def draw_array(canvas, x0, spines):
             canvas.rect("met1", spines["GA"][0], span[0], x_last, span[1])
             canvas.cuts("via1", spines[net][0] + 0.1, span[0], spines[net][1] - 0.1, span[1], 0.15, 0.32)
 
-        # lanes; the middle row's drain lane is cut around the sense drain, whose off finger leaves
-        # only 0.5 um to the next drain strip
+        # The middle row's drain lane is cut around the sense drain, which lies only one off gate
+        # (0.5 um) from the next drain strip.
         for net in ("BAT", "VIN"):
             low, high = lane[net]
             left_end = spines["VHI"][0] if dummy else x0

@@ -11,8 +11,8 @@ LAYERS = {
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 CONDUCTORS = ["li", "met1", "met2", "met3", "met4"]
 
-# a gate, its nets and its distances to the ends of its diffusion along the channel (um); a net
-# without a label is None
+# A gate with its nets and its distances to the ends of its diffusion along the channel (um). A
+# net without a label is None.
 Gate = collections.namedtuple("Gate", "x y w l sa sb gate ends bulk")
 
 
@@ -27,7 +27,7 @@ def box_region(x1, y1, x2, y2):
 
 
 # Nets are traced through the drawn layers and named by the labels on their metal.
-def trace(layout, cell, sd):
+def trace(layout, cell):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
     texts = {name: l2n.make_text_layer(layout.layer(*pair), name + ".label") for name, pair in LABELS.items()}
@@ -92,7 +92,7 @@ def measure(path):
     polygons = list((diff & poly).each())
     if not polygons:
         raise ValueError("no gate (poly over diffusion) in %s" % path)
-    l2n, layers, traced_sd = trace(layout, cell, source_drain)
+    l2n, layers, traced_sd = trace(layout, cell)
 
     gates = []
     for polygon in polygons:
@@ -101,7 +101,7 @@ def measure(path):
         if not polygon.is_box():
             raise ValueError("%s is not a rectangle" % where)
 
-        # The channel runs between the two sides that touch source and drain; poly must leave
+        # The channel runs between the two sides that touch source and drain, and poly must leave
         # the diffusion on the other two.
         sides = {
             "left": db.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1),
