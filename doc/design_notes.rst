@@ -360,3 +360,14 @@ No room for end dummies in the output mirror
    dummy at both ends, so the two halves share their centroid and see the same diffusion lengths.
    The equaliser's NMOS carry no sa and sb in the merged netlist, because only the array well is
    measured.
+
+cc_set rows after the drawn sa and sb
+   With the merged core carrying sa and sb, the cc_set rows at the slow corner read 5.79% (0.5 mA)
+   and 5.89% (2 mA) over 30 samples, against 4.31% and 4.52% before. Without the mismatch the
+   error moves from 0.54% to 0.71%, which is the stress of the row ends that the average pass
+   unit sees and the centre unit does not. The rest is the draw: the merged core now has 133
+   instances instead of 21, so the seeded samples fall differently. Over 100 samples the old core
+   reads 5.14% and the new one 5.94%, so the row was already marginal. Two more end dummies a row
+   would remove only a quarter of the stress term for 2,400 um2, and none is drawn. The spread
+   comes from the sense unit's mismatch at 1 uA and the mean from the current-set amplifier's
+   offset (1.5 mV at the slow corner), neither of which the layout sets.
