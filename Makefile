@@ -20,7 +20,7 @@ signoff: $(MERGED)
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
 
-test: unit layout signoff
+test: layout unit signoff
 
 sim-%: $(MERGED)
 	signoff sim signoff/charger.toml $* --corner $(or $(CORNER),tt)
@@ -69,13 +69,14 @@ LAYOUT_PYTHON = $(PYTHON_EXE)
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python that has the klayout module" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/chg_core.py build/gds/chg_core.gds
-	$(LAYOUT_PYTHON) layout/plot.py build/gds/chg_core.gds doc/plots/chg_core_layout.png
+	$(call need,matplotlib)
+	$(PYTHON) layout/plot.py build/gds/chg_core.gds doc/plots/chg_core_layout.png
 	rm -f build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
 	@# signoff extract refuses a layout that does not match its schematic. Such a layout gets no
 	@# merged netlist, and the lvs check of the sign-off reports it.
 	-signoff extract -D merged= signoff/chg_core.toml chg_core --to build/extracted/magic
-	test ! -f build/extracted/magic/chg_core.spice || $(PYTHON) layout/merge_units.py \
-		build/extracted/magic/chg_core.spice build/extracted/chg_core_merged.spice
+	test ! -f build/extracted/magic/chg_core.spice || $(LAYOUT_PYTHON) layout/merge_units.py \
+		build/extracted/magic/chg_core.spice build/gds/chg_core.gds build/extracted/chg_core_merged.spice
 
 clean:
 	rm -rf build spec

@@ -368,3 +368,42 @@ Held levels read past the end of the run
    The window at the end of the last held level was computed as the level count times the hold
    and lay a rounding step past the last time point, so the mean was refused. The window now ends
    at the last time point.
+
+Continuous unit rows of chg_core
+--------------------------------
+
+Off gates with no route to VHI
+   The two gate lines of every row run on metal 1 over the heads of all its fingers, so an off
+   gate in the middle of a row could not reach VHI without cutting them. Each column of off gates
+   is now one poly stripe through all the rows, contacted to VHI in the dummy rows, and the tap
+   bands are broken where the stripes cross them.
+
+One off finger moved the centroid
+   A single off finger beside the sense unit shifted the right half of every row by one pitch,
+   which put the sense unit half a pitch off the centroid of A and of the whole array. An off
+   finger on each side of the centre unit restores the symmetry, and the sense unit then has
+   equal sa and sb.
+
+Sense pad shorted to the drain lane
+   With a 0.5 um off gate between the sense drain and the next drain strip, the 1.6 um metal 2
+   pad of the sense drain reached the drain lane. The merge step's layout measurement found the
+   sense unit in the class of segment A, with its drain on BAT. The pad now ends 0.18 um short of
+   the lane.
+
+No room for end dummies in the output mirror
+   Two 8 um dummies would have made the mirror row 50 um long, beyond the equaliser's spines. The
+   mirror is now a quad of two rows and the input pair two mirrored islands, each with a shorted
+   dummy at both ends, so the two halves share their centroid and see the same diffusion lengths.
+   The equaliser's NMOS carry no sa and sb in the merged netlist, because only the array well is
+   measured.
+
+cc_set rows after the drawn sa and sb
+   With the merged core carrying sa and sb, the cc_set rows at the slow corner read 5.79% (0.5 mA)
+   and 5.89% (2 mA) over 30 samples, against 4.31% and 4.52% before. Without the mismatch the
+   error moves from 0.54% to 0.71%, which is the stress of the row ends that the average pass
+   unit sees and the centre unit does not. The rest is the draw: the merged core now has 133
+   instances instead of 21, so the seeded samples fall differently. Over 100 samples the old core
+   reads 5.14% and the new one 5.94%, so the row was already marginal. Two more end dummies a row
+   would remove only a quarter of the stress term for 2,400 um2, and none is drawn. The spread
+   comes from the sense unit's mismatch at 1 uA and the mean from the current-set amplifier's
+   offset (1.5 mV at the slow corner), neither of which the layout sets.
