@@ -11,7 +11,7 @@ need = @$(PYTHON) -c 'import $(1)' 2>/dev/null || $(PYTHON) -m pip install --qui
 charge: $(MERGED)
 	signoff sim signoff/charger.toml charge --corner tt
 
-unit:
+unit: $(MERGED)
 	$(call need,numpy)
 	$(call need,pytest)
 	$(PYTHON) -m pytest -q tests
