@@ -18,7 +18,7 @@ RCELL bat cellnode 1
 
 XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
 
-* detector held in its pulses-present state
+* the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xtop.xlink.vb 0 0
 
 .control

@@ -16,6 +16,7 @@ VBATT cellnode 0 4.1
 RCELL bat cellnode 1
 
 XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+* the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xtop.xlink.vb 0 0
 
 .control

@@ -14,6 +14,7 @@ XCV vin bat vref drive_cv ibcv en 0 chg_cv
 XCGA load_cc 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCGB gb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCSNS isns 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1
+* the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xlink.vb 0 0
 
 * probes: series voltage from the driving side to the loaded side, current into the driving side

@@ -24,12 +24,19 @@ XMN2 vcasc ngate rtop GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 m=8 mult=8 ad=2 a
 XR rtop GND GND sky130_fd_pr__res_high_po w=0.35 l=95.6 $ 1 uA at tt
 
 * start-up leg
-XMS1 chain1 enb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMS1 chain1 enb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ short, a 4 um channel's charge pulled chain1 3.6 V below GND at the enable edge
 * three long diodes hold the pull-up to tens of nanoamperes while the core runs
 XMS2 chain2 chain2 chain1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMS3 chain3 chain3 chain2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XMS4 kick kick chain3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XCS EN kick sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1 $ lifts kick at the enable edge
+* The lift capacitor is driven by an inverter whose pull-down is slowed by a resistor, because
+* the fast fall of EN pulled kick 0.7 V below GND at every pull-off. A long pull-down device
+* coupled enb into lift through its gate, and a long device under a switch left a node between
+* them that the switch pulled below GND.
+XMS7 lift enb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XRS lift sink GND sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm, lift falls over about 70 ns
+XMS8 sink enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCS lift kick sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1 $ lifts kick at the enable edge
 XMS5 kick ngate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XMS6 VLEAK kick GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak to keep the start-up overshoot short
 

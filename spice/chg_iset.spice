@@ -48,12 +48,14 @@ XN5 GA drain2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=1 mult=1 ad=5 as=5
 XP6 GA hbias VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=6 mult=6 ad=1 as=1 pd=5 ps=5
 XCC GA drain2 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=20 mult=20
 
-* driver clamps: enb while the input is up, a pull-up from the well rail when it is not
-* The pull-down of noinput is gated by EN and not by VIN, because EN is high only with the input
-* above the cell, where VIN has turned the pull-up off. A VIN level below the cell then never
-* turns both on, and the cell supplies no through current.
+* driver clamps: enb while the input is up, a pull-up from the well rail whenever EN is low
+* Both halves of the noinput inverter are gated by EN, which is high only with the input above the
+* cell, so a VIN level below the cell never turns both on and the cell supplies no through current.
+* With the pull-up gated by VIN instead, noinput floated while the link was off, and the fall of EN
+* pulled it below GND, 5.8 V under the gate of the pull-up.
 XNCL drain2 ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XPNI noinput VIN VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XPNI noinput EN VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ small, its gate charge lifted noinput above VHI at release
 XNNI noinput EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XNCL2 drain2 noinput GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XCNI noinput GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, several times the gate charge that EN couples in
 .ends chg_iset

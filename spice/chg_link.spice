@@ -1,12 +1,17 @@
 .subckt chg_link VIN VHI VG1 VLEAK REV EN ENB GA GB GND
 
 * edge coupling
-XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, nearly the whole VG1 edge reaches vg
-XRG vg GND GND sky130_fd_pr__res_high_po w=0.35 l=44 $ about 45 kohm, 9 ns with the coupling cap
-XMD discharge vg GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5 $ removes about 5 pC a pulse
+XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, about 1.3 uA from the gate driver at 13.56 MHz
+XRG vg GND GND sky130_fd_pr__res_high_po w=0.35 l=451 $ about 450 kohm, near 9 ns with the coupling cap
+* vg is reached only through XCC, so every VG1 fall drives it below GND by most of the step.
+* The diode holds it near -0.6 V, and the cascode keeps VIN off the drain of XMD, so the gate
+* of XMD sees at most VIN less a threshold.
+XDG GND vg sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8 $ 2 um square; at 1 um2 the link run stopped with a timestep too small at the slow corner
+XMD discharge vg GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XMK drop VIN discharge GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 * The discharge is slowed to about 20 ns, because a full VIN step on vb within a nanosecond
 * pulled the Schmitt output below GND and overstressed the gate of XGP1.
-XRD vb discharge GND sky130_fd_pr__res_high_po w=0.35 l=60 $ about 60 kohm
+XRD vb drop GND sky130_fd_pr__res_high_po w=0.35 l=60 $ about 60 kohm
 
 * running leak, six in series give about 150 nA from the 1 uA mirror
 XML1 leak1 VLEAK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
