@@ -4,9 +4,10 @@
 XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, about 1.3 uA from the gate driver at 13.56 MHz
 XRG vg GND GND sky130_fd_pr__res_high_po w=0.35 l=451 $ about 450 kohm, near 9 ns with the coupling cap
 * vg is reached only through XCC, so every VG1 fall drives it below GND by most of the step.
-* The diode holds it near -0.6 V, and the cascode keeps VIN off the drain of XMD, so the gate
-* of XMD sees at most VIN less a threshold.
-XDG GND vg sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8 $ 2 um square; at 1 um2 the link run stopped with a timestep too small at the slow corner
+* The drain junction and channel of a gate-grounded NMOS hold it near -0.6 V, and the cascode
+* keeps VIN off the drain of XMD, so the gate of XMD sees at most VIN less a threshold. The kit's
+* pw2nd diode in this place stopped the startup and link runs with a timestep too small.
+XCL vg GND GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XMD discharge vg GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XMK drop VIN discharge GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 * The discharge is slowed to about 20 ns, because a full VIN step on vb within a nanosecond
