@@ -332,3 +332,57 @@ sweep sets its own input and was not run there.
      - 0.208
      - 0.199
      - 0.202
+
+Device ratings
+--------------
+
+The stress bench runs the whole charger at the fast corner with gear integration through a first
+burst from the full off state, VG1 resting high for 60 us past pull-off and then falling, and a
+second burst that ends in an input cut while charging at 10 mA. Its measurement walks the
+simulated netlist and reads |Vgs|, |Vgd| and |Vgb| of every MOS device.
+
+Discharge device of the detector over its rating
+   VG1 reached the gate node vg of the discharge device XMD through 0.2 pF with a 45 kohm return,
+   and no junction held that node. When VG1 fell after resting high, vg swung to -4.6 V while the
+   drain sat at VIN, 10.05 V gate to drain (stress bench). A gate-grounded NMOS now holds vg
+   above about -0.65 V, and an NMOS cascode with its gate on VIN sits between the discharge
+   resistor and XMD, so the drain of XMD stays a threshold below VIN. XMD now sees at most 5.16 V.
+
+Coupling current drawn from the gate driver
+   The 0.2 pF coupling capacitor drew about 13 uA from the rectifier's gate driver. It is now
+   20 fF with a 450 kohm res_high_po return. The overhead bench runs with real pulses and reads
+   1.53 uA from the VG1 driver and 35.4 uA of overhead (typical corner). Release stays near
+   0.09 us and pull-off moved by less than 0.1 us at the typical, slow and fast corners.
+
+Clamp diode and the time step
+   A kit pw2nd diode on vg (1 to 9 um2, also the lvt and 11 V forms) stopped the link run at the
+   slow corner or the startup run at the typical corner with a timestep too small, at a few
+   microseconds and with trouble reported on VG1 or VD18. The same decks ran to the end with the
+   diode removed. The clamp is the drain junction and channel of a gate-grounded NMOS instead,
+   which the MOS model handles without trouble.
+
+Start-up leg of the bias below GND
+   The 4 um long switch XMS1 at the top of the start-up leg pulled its own drain to -3.6 V with
+   its channel charge at the enable edge, 6.1 V gate to source on XMS2. The switch is 0.5 um long.
+
+Start-up kick below GND at pull-off
+   The kick capacitor XCS was driven from EN, and every fall of EN pulled kick to -0.68 V, 6.08 V
+   gate to bulk on XMS4. XCS is now driven by an inverter whose pull-down runs through a 1 Mohm
+   res_high_po. A long pull-down device coupled enb into the node through its own gate, and a
+   long device with a switch under it left a node between them that went 0.6 V below GND, so
+   both were dropped. The bias start-up time did not change (0.70 to 0.77 us).
+
+No-input node of chg_iset below GND
+   The pull-up of noinput was gated by VIN, so with the link off and the input up the node
+   floated, and the fall of EN pulled it to -0.27 V, 5.77 V gate to drain on the pull-up. The
+   pull-up is now gated by EN, so the node is driven in both states. A VIN level below the cell
+   still never turns both devices on (the drain_sweep bench reads 95 nA at the fast corner, as
+   before). The pull-up is small and noinput carries 20 fF, so the gate charge of EN lifts it
+   only 14 mV above VHI at release.
+
+Rail-level glitches at the fast corner
+   With VIN at exactly 5.5 V, every node that couples a few millivolts past a rail puts a device
+   over 5.5 V. After the fixes above the largest in these blocks are 60 mV in chg_cv (pbias
+   above VIN and VCVL below GND at the first release), 37 mV at the Schmitt output of the
+   detector, 36 mV on ISNS and 30 mV on VLEAK, and 1 to 17 mV at the enable inverters and on
+   VHI at release. The level shifter of chg_range reaches 6.08 V.
