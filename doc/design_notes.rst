@@ -352,7 +352,8 @@ Coupling current drawn from the gate driver
    The 0.2 pF coupling capacitor drew about 13 uA from the rectifier's gate driver. It is now
    20 fF with a 450 kohm res_high_po return. The overhead bench runs with real pulses and reads
    1.53 uA from the VG1 driver and 35.4 uA of overhead (typical corner). Release stays near
-   0.09 us and pull-off moved by less than 0.1 us at the typical, slow and fast corners.
+   0.09 us at the typical, slow and fast corners, and pull-off at the typical corner moved from
+   9.66 to 9.78 us.
 
 Clamp diode and the time step
    A kit pw2nd diode on vg (1 to 9 um2, also the lvt and 11 V forms) stopped the link run at the

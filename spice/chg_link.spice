@@ -1,7 +1,7 @@
 .subckt chg_link VIN VHI VG1 VLEAK REV EN ENB GA GB GND
 
 * edge coupling
-XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, about 1.3 uA from the gate driver at 13.56 MHz
+XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, about 1.5 uA from the gate driver at 13.56 MHz
 XRG vg GND GND sky130_fd_pr__res_high_po w=0.35 l=451 $ about 450 kohm, near 9 ns with the coupling cap
 * vg is reached only through XCC, so every VG1 fall drives it below GND by most of the step.
 * The drain junction and channel of a gate-grounded NMOS hold it near -0.6 V, and the cascode
