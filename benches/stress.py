@@ -42,7 +42,7 @@ def logical_lines(path):
 def read_netlist(path):
     """Subcircuit bodies and top-level element lines of a deck and the files it includes.
 
-    Absolute includes are the kit's model files and are not read; their devices are leaves."""
+    Absolute includes are the kit's model files. They are not read, and their devices are leaves."""
     subcircuits, top = {}, []
     _read_into(path, subcircuits, top, is_deck=True)
     return subcircuits, top

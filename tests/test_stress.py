@@ -55,7 +55,7 @@ def write_run(folder, columns, cells=CELLS):
 
 
 def waveforms(gate_peak, vg1_dip=0.0, inner_low=0.5, count=201):
-    """Input 5 V then cut, a gate pulse, the output at half the input; known worst pairs."""
+    """Input at 5 V and then cut, a gate pulse and a dip, and the output at half the input."""
     time = np.linspace(0, 1e-6, count)
     vin = np.where(time < 0.8e-6, 5.0, 0.0)
     gate = np.where((time > 0.2e-6) & (time < 0.3e-6), gate_peak, 0.0)
@@ -98,8 +98,8 @@ def test_missing_netlist_fails(tmp_path):
 # known answer
 
 def test_known_answer(tmp_path):
-    # the pmos sees 5 V gate to source while the gate is low; the 1 V gate pulse gives the
-    # 1.8 V device 1 V to its bulk, 0.7 V to its source and 0.5 V to its drain
+    # The pmos sees 5 V gate to source while the gate is low. The 1 V gate pulse gives the
+    # 1.8 V device 1 V to its bulk, 0.7 V to its source and 0.5 V to its drain.
     write_run(tmp_path, waveforms(1.0))
     figures, lines = stress.stress(str(tmp_path))
     assert figures["max_oxide_v"] == pytest.approx(5.0, abs=1e-9)
@@ -109,7 +109,7 @@ def test_known_answer(tmp_path):
 
 
 def test_worst_picked_in_both_orders(tmp_path):
-    # a 6.5 V gate pulse puts the nmos over the pmos; a 7 V dip below the input puts the pmos back on top
+    # A 6.5 V gate pulse puts the nmos over the pmos, and a dip to -2.5 V then puts the pmos on top.
     write_run(tmp_path, waveforms(6.5))
     figures, lines = stress.stress(str(tmp_path))
     assert figures["max_oxide_v"] == pytest.approx(6.5, abs=1e-9)
@@ -122,7 +122,7 @@ def test_worst_picked_in_both_orders(tmp_path):
 
 
 def test_worst_pair_in_both_orders(tmp_path):
-    # the 1.8 V device: gate to drain wins with its drain below ground, gate to bulk with it high
+    # gate to drain wins on the 1.8 V device with its drain below ground, gate to bulk with it high
     write_run(tmp_path, waveforms(1.0, inner_low=-1.2))
     figures, lines = stress.stress(str(tmp_path))
     assert figures["max_oxide_18_v"] == pytest.approx(2.2, abs=1e-9)
