@@ -15,33 +15,48 @@ XPEN tailsw ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 a
 XPT tail pbias tailsw VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=1 as=1 pd=5 ps=5
 
 * degenerated min-select pair, 250 kohm a side keeps Cc near 25 pF
-* The resistors are 1 um wide and the pair 800 um2 a side, because the degeneration passes their
+* The resistors are 1 um wide and the pair 3200 um2 a side, because the degeneration passes their
 * mismatch to the input at full weight.
 XRD1 tail source1 GND sky130_fd_pr__res_high_po w=1 l=789 m=1 mult=1
 XRD2 tail source2 GND sky130_fd_pr__res_high_po w=1 l=789 m=1 mult=1
-XP1 drain1 VCTL source1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 m=1 mult=1 ad=40 as=40 pd=161 ps=161
+XP1 drain1 VCTL source1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 m=1 mult=1 ad=80 as=80 pd=321 ps=321
 * sixteen times the w/l lowers the cv input's threshold by about 0.1 V, so a cv output at its
 * floor asks for a negative sense voltage and the charge current can fall to zero
 XP1V drain1 VCVL source1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=16 mult=16 ad=8 as=8 pd=33 ps=33
-XP2 drain2 ISNS source2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 m=1 mult=1 ad=40 as=40 pd=161 ps=161
+XP2 shift2 ISNS source2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 m=1 mult=1 ad=80 as=80 pd=321 ps=321
 
 * load mirror
 * The degeneration multiplies the mirror's current mismatch by 0.25 V, so each side is a strongly
-* inverted stack of five 6/20 devices (w/l 0.05, 600 um2) under a wide device on the same gate.
-* The wide device holds load1 and load2 together, so the stacks see equal drain voltages while
-* drain1 and drain2 differ by half a volt.
-XN3A drain1 drain1 load1 GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 m=1 mult=1 ad=20 as=20 pd=81 ps=81
-XN3B load1 drain1 stack1b GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN3C stack1b drain1 stack1c GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN3D stack1c drain1 stack1d GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN3E stack1d drain1 stack1e GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN3F stack1e drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN4A drain2 drain1 load2 GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 m=1 mult=1 ad=20 as=20 pd=81 ps=81
-XN4B load2 drain1 stack2b GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN4C stack2b drain1 stack2c GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN4D stack2c drain1 stack2d GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN4E stack2d drain1 stack2e GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
-XN4F stack2e drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+* inverted stack of ten 12/20 devices (w/l 0.06, 2400 um2) under a wide device on the same gate.
+* The wide device holds load1 and load2 together, so the stacks see equal drain voltages.
+XN3A drain1 drain1 load1 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 m=1 mult=1 ad=40 as=40 pd=161 ps=161
+XN3B load1 drain1 stack1b GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3C stack1b drain1 stack1c GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3D stack1c drain1 stack1d GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3E stack1d drain1 stack1e GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3F stack1e drain1 stack1f GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3G stack1f drain1 stack1g GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3H stack1g drain1 stack1h GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3I stack1h drain1 stack1i GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3J stack1i drain1 stack1j GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN3K stack1j drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4A drain2 drain1 load2 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 m=1 mult=1 ad=40 as=40 pd=161 ps=161
+XN4B load2 drain1 stack2b GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4C stack2b drain1 stack2c GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4D stack2c drain1 stack2d GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4E stack2d drain1 stack2e GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4F stack2e drain1 stack2f GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4G stack2f drain1 stack2g GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4H stack2g drain1 stack2h GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4I stack2h drain1 stack2i GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4J stack2i drain1 stack2j GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XN4K stack2j drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+
+* drain level shift
+* The load's diode holds drain1 about 0.45 V above the gate of XN5, and the pair's output
+* conductance turns that into 1.5 mV of input offset. The resistor drops the same voltage at the
+* half-tail current, so XP2 sees the drain voltage of XP1.
+XRX shift2 drain2 GND sky130_fd_pr__res_high_po w=1 l=1750 m=1 mult=1
 
 * output stage on the well rail
 XN5 GA drain2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 m=1 mult=1 ad=5 as=5 pd=21 ps=21
