@@ -407,3 +407,41 @@ cc_set rows after the drawn sa and sb
    would remove only a quarter of the stress term for 2,400 um2, and none is drawn. The spread
    comes from the sense unit's mismatch at 1 uA and the mean from the current-set amplifier's
    offset (1.5 mV at the slow corner), neither of which the layout sets.
+
+Offset of the current-set amplifier at VCTL 0.2 V
+-------------------------------------------------
+
+Breakdown of the cc_set rows
+   At the slow corner, over the 30 seeded samples on the merged core, the rows split into two
+   independent parts. The sense copy Ibat/(ratio x Isense) reads 0.33% mean and 1.50% sigma on
+   the low range (0.48% and 1.49% on the high range), and the same samples give 4.82% and 4.95%
+   as mean plus 3 sigma with an offset-free chg_iset. The copy spread is the sense unit's
+   threshold mismatch at 1 uA (gm/id 6.0, 2.4 mV sigma, 1.45%), the equaliser adds about 0.09%
+   and the pass array's average less than 0.1%. The copy mean is 1.2 standard errors above its
+   nominal value (-0.04% and 0.11%), so this draw is unfavourable. chg_iset added 1.48 mV of
+   systematic offset (0.74%) and 1.14 mV sigma (0.57%), of which the load mirror gave 0.82 mV,
+   the input pair 0.67 mV and the degeneration 0.19 mV. The cv input XP1V carries no current.
+   The offset is the same in every sample with the core's mismatch removed, so the two parts are
+   independent, and their correlation in the samples (0.2 to 0.3) is chance.
+
+Attempt 1, drain level shift
+   Cause: the load's diode holds drain1 0.45 V above drain2 (the gate of XN5), and the pair's
+   intrinsic gain of about 290 turns that into 1.48 mV. A longer pair or a longer wide device in
+   the load does not move it. Fix: a res_high_po of 1750 squares in the drain of XP2 drops the
+   same voltage at the half-tail current. The systematic offset is -0.16, -0.04 and 0.36 mV at
+   slow, tt and fast. The rows read 5.51% and 5.65% at slow, because the random part stays.
+
+Attempt 2, larger pair and load
+   The pair became 160/20 and each load stack ten 12/20 devices with an 80/4 device above it,
+   four times the area, which brought the offset sigma to 0.58 mV. The rows read 5.12% and 5.25%
+   at slow, 4.57% and 4.78% at tt and 3.92% and 4.14% at fast. The mirror pole moves down with
+   the load's gate area, and the phase margin of the current loop fell from 65 to 51 degrees at
+   slow (about 9 degrees from the load and 5 from the pair).
+
+Attempt 3, twice the load and degeneration area
+   The load stacks became twenty 24/20 devices and the degeneration resistors 2 um wide, which
+   brought the offset sigma to 0.42 mV. A pair of w/l 16 ran out of drain headroom at the fast
+   corner (71 mV of offset), so the pair stays at 160/20. The rows read 4.91% and 5.04% at slow,
+   with the current loop margin at 51 and the cv loop margin at 50 degrees. The high range stays
+   above 5% because the copy part of this draw alone reads 4.95%, so chg_iset would have to add
+   less than 0.1% of sigma, which no input stage of sensible area reaches.
