@@ -3,6 +3,7 @@
 * range input on the logic supply
 XIP rangeb RANGE VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XIN rangeb RANGE GND GND sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2
+XCRB rangeb GND sky130_fd_pr__cap_mim_m3_1 w=6 l=6 m=1 mult=1 $ 75 fF, the fall of high through XLN1 pulled rangeb below GND
 
 * vdd18 detector
 * It runs from VIN on the bias mirror while EN is high, so it draws nothing from the cell and
@@ -12,6 +13,7 @@ XDR absent EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.
 XDN absent VDD18 foot GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, trips at 1.25 to 1.33 V against 1 uA
 XDE foot EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XOP VDDOK absent VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XCAB absent GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1 $ 35 fF, the rise of EN lifted absent above VIN through XDR
 XON VDDOK absent GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * level shifter to the well rail
