@@ -500,3 +500,13 @@ Attempt 3, twice the load and degeneration area
    with the current loop margin at 51 and the cv loop margin at 50 degrees. The high range stays
    above 5% because the copy part of this draw alone reads 4.95%, so chg_iset would have to add
    less than 0.1% of sigma, which no input stage of sensible area reaches.
+
+VDD18 detector
+--------------
+
+Capacitor on the detector node
+   A 35 fF capacitor on absent, meant to hold it below VIN when EN rises, slowed its rise when
+   EN falls. At pull-off the level shifter's high node then stayed up while the gate pull-ups
+   lifted GA and GB, and its coupling raised it 0.43 V above VHI (5.93 V on XLNA, stress bench,
+   fast). The capacitor was removed; absent is left 88 mV above VIN at release (5.588 V on XLNV),
+   which stays open in the pending list.

@@ -13,7 +13,6 @@ XDR absent EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.
 XDN absent VDD18 foot GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ weak, trips at 1.25 to 1.33 V against 1 uA
 XDE foot EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XOP VDDOK absent VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XCAB absent GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1 $ 35 fF, the rise of EN lifted absent above VIN through XDR
 XON VDDOK absent GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * level shifter to the well rail
