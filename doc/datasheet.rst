@@ -197,24 +197,28 @@ The model reads its parameters at time 0 from the file named by the plusarg ``+c
 stops with an error when the file is missing, a line cannot be read, or a key is unknown,
 repeated or missing. While EN is high the cc current is
 
-   Icc = ratio x (min(VCTL, VCVL) + Voffset) / R_SET x (1 + copy error)
+   Icc = ratio x max(0, smin(VCTL + Voffset, VCVL + Vcv_offset)) / R_SET x (1 + copy error)
 
    VCVL = cv_level + cv_gain x (cv_point x VREF / cv_vref - V(BAT)), held between 0 V and VIN
 
-where Voffset is interpolated between the two offset points in the selected input. At low
-headroom the current is limited to (VIN - V(BAT)) / Ron. The cell receives Icc less the divider
-current, and VIN supplies Icc, the sense current and the quiescent current. The detector raises
-EN release_s after the first rising edge of VG1 and lowers it pulloff_s after the last, so a VG1
-held high or low turns the charger off as in the circuit. EN is held low while REV is asserted,
-which happens when VIN - V(BAT) falls below rev_on_v, and REV clears above rev_off_v. The range
-follows RANGE while VDD18 is above vdd18_on_v and holds its state while it is not, as the level
-shifter does, and falls to the low range whenever EN is low. While EN is low the cell supplies
-the drain current and VIN the off current. An unknown RANGE while the charger runs, an unknown
-VG1 while the link runs, or a NaN input makes both outputs NaN.
+where Voffset is interpolated between the two offset points of the VCTL input, Vcv_offset
+(iset_cv_offset_v) is the offset of the VCVL input, which sits about 0.17 V below by design,
+and smin is a smooth minimum that lies iset_handover_v below both inputs where they meet, as
+the min-select does. The current is clamped at zero after the offsets, so a full cell receives
+only the negative divider current. At low headroom the current is limited to (VIN - V(BAT)) /
+Ron. VIN supplies Icc, the sense current and the quiescent current. The detector raises EN
+release_s after the first rising edge of VG1 and lowers it pulloff_s after the last. After each
+rise of EN the current follows a soft start, a delay and an S-shaped rise whose length
+stretches with 1/min(VCTL, soft_knee_v) above a fixed part, because the first stage of chg_iset
+slews the gate with a current set by VCTL. EN is held low while REV is asserted, which happens
+when VIN - V(BAT) falls below rev_on_v, and REV clears above rev_off_v. The range follows RANGE
+while VDD18 is above vdd18_on_v and returns to low while it is not, as the VDD18 detector does,
+and falls to the low range whenever EN is low. While EN is low the cell current and the input
+current are interpolated in tables over VIN taken from block runs. An unknown RANGE while the
+charger runs, an unknown VG1 while the link runs, or a NaN input makes both outputs NaN.
 
-The model has no soft start, so its current takes its value when EN rises, where the circuit
-needs the soft start of the characteristics. The lower of VCTL and VCVL is taken as a hard
-minimum, so the hand-over from cc to cv is sharper than in the circuit.
+The link-off tables stop at 4.1 V and resume at 5.5 V, because near 4.5 V the circuit passes a
+current of several microamperes from VIN into the cell that does not settle (listed as open).
 
 Model parameters
 ^^^^^^^^^^^^^^^^
@@ -247,9 +251,13 @@ as the sign-off, chg_core as its merged extraction.
      - chg_well, VIN ramped at 5 mV/us down through a 3.3 V cell and back
    * - vdd18_on_v
      - chg_range with RANGE on VDD18, VDD18 ramped up after EN has reset the level shifter
-   * - iq_a, iin_off_a, drain_a
-     - supply currents of the blocks in these runs, and each block's current from 4.2 V sources
-       with VIN at 0 V
+   * - iset_cv_offset_v, iset_handover_v
+     - chg_iset with the VCVL input held below VCTL, and swept through the handover
+   * - soft_delay_s, soft_rise_s, soft_vsel_v, soft_fixed_s, soft_knee_v
+     - whole-charger transients on the high range at 10, 4 and 2 mA from the first pulse
+   * - iq_a and the off_* table
+     - supply currents of the blocks in these runs, and every block in its off state with VIN
+       held at levels from 0 V up to the cell and at 5.5 V
    * - ratio_low, ratio_high, cv_vref_v, cv_level_v
      - the design ratios and the conditions of the cv run, written by the bench
 
