@@ -63,7 +63,7 @@ Pins
 Operation
 ---------
 
-While pulses arrive, each edge of VG1 reaches the detector through 0.2 pF and discharges its
+While pulses arrive, each edge of VG1 reaches the detector through 20 fF and discharges its
 timing node, EN rises within about 0.1 us of the first edge, and the bias, amplifiers and
 divider start. EN is gated by REV, which the well comparator asserts while VIN is less than about
 50 mV above BAT, so the cell never feeds the input through the pass array. The current loop
@@ -286,15 +286,21 @@ model-params`` copies from a model bench run.
 Layout
 ------
 
-chg_core is drawn by layout/chg_core.py in 92,407 um2. The 2000 pass units and the sense unit
-are W 3.5 um, L 7 um fingers in one VHI well, in 29 rows of 69 with the sense unit at the centre
-of the middle row. Every fourth unit is segment A, in a pattern that is point-symmetric about the
-sense unit, so the centroids of A, of B and of the whole array lie on it. A dummy row lies above
-and below the array and a dummy at each end of every row. VIN and BAT are collected on metal 4
-straps, and Kelvin lines on metal 4 carry the sense drain and the pass drain beside it to the
-equalising OTA at the right, whose input pair and output mirror are in common-centroid form.
-The layout has no DRC error in the KLayout and Magic decks and matches its schematic
-(signoff/chg_core.toml).
+chg_core is drawn by layout/chg_core.py in 95,717 um2 (592.6 um by 161.5 um). The 2000 pass
+units and the sense unit are W 3.5 um, L 7 um fingers in one VHI well, in 29 rows of 69 with
+the sense unit at the centre of the middle row. Every fourth unit is segment A, in a pattern
+that is point-symmetric about the sense unit, so the centroids of A, of B and of the whole array
+lie on it. Every row is one continuous diffusion of an end dummy, 34 units, a 0.5 um off finger
+on VHI, the centre unit, a second off finger, 34 units and an end dummy, so that every unit sees
+the diffusion stress of a long row. The merge step writes the drawn sa and sb of every unit
+into the extracted netlist. A dummy row lies above and below the array, the well tap bands lie
+away from the sense unit's row, and a metal-strapped substrate tap ring surrounds the well,
+10 um from the equaliser's NMOS. VIN and BAT are collected on metal 4 straps 13.95 um wide, and
+the top level must reach them with at least 1.5 um of metal 4. A strap carries about 1.7 mA at
+10 mA, and the farthest unit loses about 3.2 mV on VIN and 3.9 mV on BAT. Kelvin lines on metal 4
+carry the sense drain and the pass drain beside it to the equalising OTA at the right, whose
+input pair and output mirror are in common-centroid form with end dummies. The layout has no
+DRC error in the KLayout and Magic decks and matches its schematic (signoff/chg_core.toml).
 
 .. figure:: plots/chg_core_layout.png
 
