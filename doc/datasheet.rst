@@ -30,11 +30,12 @@ Pins
    * - VIN
      - supply
      - 3.6 to 5.5 V, 0 V with the link off
-     - rectified input
+     - rectified input, on metal 4 of chg_core (13.95 um wide); reach it with at least 1.5 um of
+       metal 4
    * - BAT
      - power
      - 3.0 to 4.2 V
-     - cell
+     - cell, on metal 4 of chg_core (13.95 um wide); reach it with at least 1.5 um of metal 4
    * - GND
      - ground
      -
