@@ -64,6 +64,24 @@ ROWS = [
      "cc_error_10ma_pct", "%", "model and " + EXTRACTED, "model_10ma"),
     ("Model current at nominal setting", "VCTL 0.2 V, low range, against 500 x 0.2 V / 200 kohm", "model",
      "cc_typical_error_pct", "%", "model", "model_cc_typical"),
+    ("Model against transistors, full cell", "cell at 4.25 V, high range at 10 mA, input at least 4.5 V",
+     "model", "full_cell_error_ua", "uA", "model and " + EXTRACTED, "model_full_cell"),
+    ("Model against transistors, taper", "cell voltage at half the cc current, high range at 10 mA",
+     "model", "taper_half_error_mv", "mV", "model and " + EXTRACTED, "model_taper"),
+    ("Model against transistors, soft start", "first pulse to half the current, low range at 0.75 and 1.5 mA",
+     "model", "soft_start_error_pct", "%", "model and " + EXTRACTED, "model_soft_start"),
+    ("Model against transistors, link off", "cell current with VIN held at 0, 2 and 3.6 V, 4.2 V cell",
+     "model", "drain_error_pct", "%", "model and " + EXTRACTED, "model_drain"),
+    ("VDD18 loss", "VDD18 and RANGE to 0 V in 100 ns at 10 mA on the high range, until the low range's "
+     "current", "range", "vdd18_loss_us", "us", EXTRACTED, "range_vdd18_loss"),
+    ("VDDOK threshold", "VDD18 at which VDDOK rises on a slow ramp after the loss", "range", "vddok_on_v",
+     "V", EXTRACTED, None),
+    ("Oxide stress, 5 V devices", "largest gate voltage over the link sequence, a late VG1 fall and an "
+     "input cut at 10 mA", "stress", "max_oxide_v", "V", EXTRACTED, "device_stress"),
+    ("Oxide stress, 1.8 V devices", "largest gate voltage in the same run", "stress", "max_oxide_18_v", "V",
+     EXTRACTED, "device_stress_18"),
+    ("Gate driver current", "mean current from VG1 while charging at 10 mA under pulses", "overhead",
+     "vg1_ua", "uA", EXTRACTED, "overhead_vg1"),
 ]
 
 FOLDER = re.compile(r"^(?P<corner>[a-z0-9]+)(?P<at>(_[a-z0-9]+_[-0-9.]+)*?)(_sample_(?P<sample>[0-9]+))?$")

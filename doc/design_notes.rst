@@ -501,6 +501,20 @@ Attempt 3, twice the load and degeneration area
    above 5% because the copy part of this draw alone reads 4.95%, so chg_iset would have to add
    less than 0.1% of sigma, which no input stage of sensible area reaches.
 
+Attempt 3 broke the soft start
+   In the CI run of the whole tree, the charge, overhead, range and model benches failed at the
+   typical corner: the current overshot to 6.9 mA against 5 mA about 30 us after it started and
+   rang until about 140 us, so the benches' windows saw it still moving. The stacks of attempt 3
+   put about 19 pF of gate on the mirror's diode node; the slew of the soft start nearly starves
+   that side, and the diode node then recovers slowly while the output keeps driving the gate.
+   The same CI run read the cc_set rows at 4.31% and 4.48% (slow) on the final merged core, 0.6%
+   below the earlier runs of attempt 3, whose core predates the last layout changes. On that core
+   the first sizes (pair 80/10, stacks of five 6/20) with the level shift of attempt 1 read 4.47%
+   and 4.65%, and the sizes of attempt 2 4.31% and 4.49% (slow, 30 samples). Fix: the first sizes
+   with the level shift. The current then rises without overshoot to 5.00 mA at 100 us (charge
+   bench, tt), the current loop margin is back at 63.8 to 65.0 degrees, and the charge, overhead,
+   range and model rows are met at the typical corner.
+
 VDD18 detector
 --------------
 

@@ -15,66 +15,38 @@ XPEN tailsw ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 a
 XPT tail pbias tailsw VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=2 mult=2 ad=1 as=1 pd=5 ps=5
 
 * degenerated min-select pair, 250 kohm a side keeps Cc near 25 pF
-* The resistors are 2 um wide and the pair 3200 um2 a side, because the degeneration passes their
+* The resistors are 1 um wide and the pair 800 um2 a side, because the degeneration passes their
 * mismatch to the input at full weight.
-XRD1 tail source1 GND sky130_fd_pr__res_high_po w=2 l=1578 m=1 mult=1
-XRD2 tail source2 GND sky130_fd_pr__res_high_po w=2 l=1578 m=1 mult=1
-XP1 drain1 VCTL source1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 m=1 mult=1 ad=80 as=80 pd=321 ps=321
+XRD1 tail source1 GND sky130_fd_pr__res_high_po w=1 l=789 m=1 mult=1
+XRD2 tail source2 GND sky130_fd_pr__res_high_po w=1 l=789 m=1 mult=1
+XP1 drain1 VCTL source1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 m=1 mult=1 ad=40 as=40 pd=161 ps=161
 * sixteen times the w/l lowers the cv input's threshold by about 0.1 V, so a cv output at its
 * floor asks for a negative sense voltage and the charge current can fall to zero
 XP1V drain1 VCVL source1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=16 mult=16 ad=8 as=8 pd=33 ps=33
-XP2 shift2 ISNS source2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 m=1 mult=1 ad=80 as=80 pd=321 ps=321
+XP2 shift2 ISNS source2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=80 l=10 m=1 mult=1 ad=40 as=40 pd=161 ps=161
 
 * load mirror
 * The degeneration multiplies the mirror's current mismatch by 0.25 V, so each side is a strongly
-* inverted stack of twenty 24/20 devices (w/l 0.06, 9600 um2) under a wide device on the same gate.
+* inverted stack of five 6/20 devices (w/l 0.05, 600 um2) under a wide device on the same gate.
 * The wide device holds load1 and load2 together, so the stacks see equal drain voltages.
-XN3A drain1 drain1 load1 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 m=1 mult=1 ad=40 as=40 pd=161 ps=161
-XN3S0 load1 drain1 stack1_1 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S1 stack1_1 drain1 stack1_2 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S2 stack1_2 drain1 stack1_3 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S3 stack1_3 drain1 stack1_4 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S4 stack1_4 drain1 stack1_5 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S5 stack1_5 drain1 stack1_6 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S6 stack1_6 drain1 stack1_7 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S7 stack1_7 drain1 stack1_8 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S8 stack1_8 drain1 stack1_9 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S9 stack1_9 drain1 stack1_10 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S10 stack1_10 drain1 stack1_11 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S11 stack1_11 drain1 stack1_12 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S12 stack1_12 drain1 stack1_13 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S13 stack1_13 drain1 stack1_14 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S14 stack1_14 drain1 stack1_15 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S15 stack1_15 drain1 stack1_16 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S16 stack1_16 drain1 stack1_17 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S17 stack1_17 drain1 stack1_18 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S18 stack1_18 drain1 stack1_19 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN3S19 stack1_19 drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4A drain2 drain1 load2 GND sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 m=1 mult=1 ad=40 as=40 pd=161 ps=161
-XN4S0 load2 drain1 stack2_1 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S1 stack2_1 drain1 stack2_2 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S2 stack2_2 drain1 stack2_3 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S3 stack2_3 drain1 stack2_4 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S4 stack2_4 drain1 stack2_5 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S5 stack2_5 drain1 stack2_6 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S6 stack2_6 drain1 stack2_7 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S7 stack2_7 drain1 stack2_8 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S8 stack2_8 drain1 stack2_9 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S9 stack2_9 drain1 stack2_10 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S10 stack2_10 drain1 stack2_11 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S11 stack2_11 drain1 stack2_12 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S12 stack2_12 drain1 stack2_13 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S13 stack2_13 drain1 stack2_14 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S14 stack2_14 drain1 stack2_15 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S15 stack2_15 drain1 stack2_16 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S16 stack2_16 drain1 stack2_17 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S17 stack2_17 drain1 stack2_18 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S18 stack2_18 drain1 stack2_19 GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
-XN4S19 stack2_19 drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=20 m=1 mult=1 ad=12 as=12 pd=49 ps=49
+* Larger pairs and stacks (up to 3200 and 9600 um2) lowered the offset but loaded the mirror with
+* up to 19 pF, which slowed its recovery after the soft start's slew into a 38% overshoot.
+XN3A drain1 drain1 load1 GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 m=1 mult=1 ad=20 as=20 pd=81 ps=81
+XN3B load1 drain1 stack1b GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN3C stack1b drain1 stack1c GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN3D stack1c drain1 stack1d GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN3E stack1d drain1 stack1e GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN3F stack1e drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN4A drain2 drain1 load2 GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 m=1 mult=1 ad=20 as=20 pd=81 ps=81
+XN4B load2 drain1 stack2b GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN4C stack2b drain1 stack2c GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN4D stack2c drain1 stack2d GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN4E stack2d drain1 stack2e GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
+XN4F stack2e drain1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 m=1 mult=1 ad=3 as=3 pd=13 ps=13
 
 * drain level shift
 * The load's diode holds drain1 about 0.45 V above the gate of XN5, and the pair's output
-* conductance turns that into 1.5 mV of input offset. The resistor drops the same voltage at the
+* conductance turned that into 1.5 mV of input offset. The resistor drops the same voltage at the
 * half-tail current, so XP2 sees the drain voltage of XP1.
 XRX shift2 drain2 GND sky130_fd_pr__res_high_po w=1 l=1750 m=1 mult=1
 

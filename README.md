@@ -15,7 +15,7 @@ the pass and sense array with its equaliser (chg_core) is drawn by a klayout.db 
  VG1 ──┴── chg_link ── EN, ENB, pull-ups ─┐      │ chg_core            │
                                           ├─ GA ─┤ pass A 500, B 1500  ├── BAT
  RANGE, VDD18 ── chg_range ── GB ─────────┴─ GB ─┤ sense 1, cascode,   │
-                                                 │ equaliser           │
+    (VDDOK: low range while VDD18 is absent)     │ equaliser           │
  VCTL ── chg_iset (R_SET, min-select) ── GA      └──────┬──────────────┘
              ^ VCVL                 ^ ISNS ─────────────┘
  VREF ── chg_cv (divider on BAT) ───┘
