@@ -23,75 +23,90 @@ the pass and sense array with its equaliser (chg_core) is drawn by a klayout.db 
 
 ## Results
 
-Figures from the CI run of 2026-12-23 on a clean clone of commit 130675e, which ran `signoff run`
-on both configurations: signoff/charger.toml and signoff/chg_core.toml each ended SIGNOFF PASS.
-chg_core is drawn (layout/chg_core.py), and every bench of the whole charger simulates its Magic
-extraction, with the parallel units merged, inside the schematic of the other blocks, which carry
-estimated wire capacitances. The stability bench is the one exception: it splits the equaliser
-loop inside the core, so it runs on the core's schematic. The model rows compare the real-number
-model (model/chg_model.sv, in Icarus) with the whole charger on transistors, with the model's
-parameters taken from block runs at the same corner. Figures are taken at the corners of the
-specification and, where a row asks for it, over 30 mismatch samples. The limits are the
-specification's. The stretch row that is missed and the one design item left open are listed in
-signoff/pending with their reason, and stretch rows gate nothing. The datasheet gives min, typical
-and max of each figure from the same run.
+Figures from the CI run of 2026-12-23 on a clean clone of commit 9fc3894, which ran `signoff run`
+on both configurations: signoff/chg_core.toml ended SIGNOFF PASS, and signoff/charger.toml ended
+SIGNOFF OPEN, with every failing item on the pending list (signoff/pending). chg_core is drawn
+(layout/chg_core.py), and every bench of the whole charger simulates its Magic extraction, with
+the parallel units merged and the drawn diffusion lengths (sa, sb) of every unit written in,
+inside the schematic of the other blocks, which carry estimated wire capacitances. The stability
+bench is the one exception: it splits the equaliser loop inside the core, so it runs on the core's
+schematic. The model rows compare the real-number model (model/chg_model.sv, in Icarus) with the
+whole charger on transistors, with the model's parameters taken from block runs at the same
+corner. Figures are taken at the corners of the specification and, where a row asks for it, over
+30 mismatch samples. The limits are the specification's. Stretch rows gate nothing. The datasheet
+gives min, typical and max of each figure from the same run.
 
 | row | figure | limit | worst | corners | source | status |
 |---|---|---|---|---|---|---|
-| charge_typical | charge.cc_error_pct | -5 to 5 % | 0.31 % (tt) | tt | extracted core, schematic rest | met |
-| charge_corners | charge.vbat_cv_v | 4.165 to 4.235 V | 4.2186 V (slow) | tt, slow, fast at 4.5 V | extracted core, schematic rest | met |
-| copy_1ma | copy.error_1ma_pct (3 sigma) | -5 to 5 % | -3.11 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
-| copy_10ma | copy.error_10ma_pct (3 sigma) | -5 to 5 % | -1.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
-| cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1785 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | extracted core, schematic rest | met |
-| cc_headroom | headroom.droop_pct | -5 to 5 % | -0.31 % (slow) | slow | extracted core, schematic rest | met |
+| charge_typical | charge.cc_error_pct | -5 to 5 % | 0.061 % (tt) | tt | extracted core, schematic rest | met |
+| charge_corners | charge.vbat_cv_v | 4.165 to 4.235 V | 4.2189 V (slow) | tt, slow, fast at 4.5 V | extracted core, schematic rest | met |
+| copy_1ma | copy.error_1ma_pct (3 sigma) | -5 to 5 % | 2.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
+| copy_10ma | copy.error_10ma_pct (3 sigma) | -5 to 5 % | 1.88 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
+| cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1720 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | extracted core, schematic rest | met |
+| cc_headroom | headroom.droop_pct | -5 to 5 % | -0.34 % (slow) | slow | extracted core, schematic rest | met |
 | drain | drain.ibat_na | at most 300 nA | 10.8 nA (fast) | fast | extracted core, schematic rest | met |
-| release | link.release_us | at most 1 us | 0.087 us (tt) | all at 5 V | extracted core, schematic rest | met |
-| pulloff | link.pulloff_us | 2 to 50 us | 6.1 to 13.6 us | all at 5 V | extracted core, schematic rest | met |
-| overhead | overhead.iq_ua | at most 60 uA | 35.4 uA (tt) | tt | extracted core, schematic rest | met |
-| cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 64.4 deg (tt) | all | schematic | met |
-| cv_loop_margin | stability.cv_pm_deg | at least 45 deg | 57.4 deg (slow) | all | schematic | met |
-| equaliser_margin | stability.eq_pm_deg | at least 45 deg | 85.0 deg (fast) | all | schematic | met |
-| bias_startup | startup.settle_us | at most 20 us | 0.82 us (slow) | all | extracted core, schematic rest | met |
-| copy_1ma_stretch | copy.error_1ma_pct (3 sigma) | -3 to 3 % | -3.11 % (slow) | tt, slow, fast | extracted core, schematic rest | missed, stretch |
-| copy_10ma_stretch | copy.error_10ma_pct (3 sigma) | -3 to 3 % | -1.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
+| release | link.release_us | at most 1 us | 0.090 us (slow) | all at 5 V | extracted core, schematic rest | met |
+| pulloff | link.pulloff_us | 2 to 50 us | 6.2 to 13.8 us | all at 5 V | extracted core, schematic rest | met |
+| overhead | overhead.iq_ua | at most 60 uA | 36.5 uA (tt, under pulses) | tt | extracted core, schematic rest | met |
+| cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 63.8 deg (tt) | all | schematic | met |
+| cv_loop_margin | stability.cv_pm_deg | at least 45 deg | 56.5 deg (slow) | all | schematic | met |
+| equaliser_margin | stability.eq_pm_deg | at least 45 deg | 84.7 deg (fast) | all | schematic | met |
+| bias_startup | startup.settle_us | at most 20 us | 0.84 us (slow) | all | extracted core, schematic rest | met |
+| copy_1ma_stretch | copy.error_1ma_pct (3 sigma) | -3 to 3 % | 2.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
+| copy_10ma_stretch | copy.error_10ma_pct (3 sigma) | -3 to 3 % | 1.88 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
 | model_0p5ma | model.cc_error_0p5ma_pct | -3 to 3 % | -0.092 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
-| model_10ma | model.cc_error_10ma_pct | -3 to 3 % | -0.0038 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
+| model_10ma | model.cc_error_10ma_pct | -3 to 3 % | -0.0040 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
+| ctrl_bench, ctrl_reset | the charge-cycle logic's bench and reset test | 0 failures, 0 unknowns | not built | | | pending |
+| flow_routed and four slack rows | the logic's OpenROAD flow | routed, no negative slack | not built | | | pending |
 
 The project adds rows of its own for the faults found in its design reviews:
 
 | row | figure | limit | worst | source | status |
 |---|---|---|---|---|---|
 | copy_cv_margin | VCVL above VCTL in the copy runs | at least 0.1 V | 0.34 V (slow) | extracted core, schematic rest | met |
-| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 62.8 nA (fast) | extracted core, schematic rest | met |
-| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 154 nA (fast) | extracted core, schematic rest | met |
-| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V, and input cut at 10 mA | at most 0.3 V | 0.236 V (tt, input cut) | extracted core, schematic rest | met |
+| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 85.5 nA (fast) | extracted core, schematic rest | met |
+| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 138 nA (fast) | extracted core, schematic rest | met |
+| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V, and input cut at 10 mA | at most 0.3 V | 0.227 V (tt, input cut) | extracted core, schematic rest | met |
 | drain_gate | pass gates below BAT with VIN at 0 V | at most 100 mV | 0.001 mV (fast) | extracted core, schematic rest | met |
 | drain_sweep | cell current over a steady VIN from 0 V to the 4.2 V cell, link off | at most 300 nA | 95.1 nA (fast) | extracted core, schematic rest | met |
-| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.31 % (slow) | extracted core, schematic rest | met |
-| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.52 % (slow) | extracted core, schematic rest | met |
-| full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.016 uA (fast, 30 samples) | extracted core, schematic rest | met |
+| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.47 % (slow) | extracted core, schematic rest | met |
+| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.65 % (slow) | extracted core, schematic rest | met |
+| full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.024 uA (slow, 30 samples) | extracted core, schematic rest | met |
 | full_cell_enable | mean cell current after enable, cell at 4.25 V, high range | -5 to 1 uA | -0.05 to -1.67 uA | extracted core, schematic rest | met |
-| charge_cc_time | cc after the current settles | at least 20 us | 106 us (tt) | extracted core, schematic rest | met |
-| charge_cv_time | cv before the pulses stop | at least 20 us | 54 us (slow, 4.5 V) | extracted core, schematic rest | met |
-| model_cc_typical | model cc current at VCTL 0.2 V against 500 x 0.2 V / 200 kohm | -5 to 5 % | 0.44 % (tt) | model | met |
+| charge_cc_time | cc after the current settles | at least 20 us | 108 us (tt) | extracted core, schematic rest | met |
+| charge_cv_time | cv before the pulses stop | at least 20 us | 47 us (slow, 4.5 V) | extracted core, schematic rest | met |
+| model_cc_typical | model cc current at VCTL 0.2 V against 500 x 0.2 V / 200 kohm | -5 to 5 % | -0.31 % (tt) | model | met |
+| model_full_cell | model minus transistors, cell at 4.25 V on the high range | -1 to 1 uA | 0.017 uA (fast) | model against extracted core, schematic rest | met |
+| model_taper | model minus transistors, cell voltage at half the cc current | -2 to 2 mV | -0.077 mV (slow) | model against extracted core, schematic rest | met |
+| model_soft_start | model against transistors, first pulse to half the current, low range | -10 to 10 % | -3.1 % (fast) | model against extracted core, schematic rest | met |
+| model_drain | model against transistors, link off, VIN at 0, 2 and 3.6 V | -25 to 25 % | 10.6 % (tt) | model against extracted core, schematic rest | met |
+| range_vdd18_loss | VDD18 and RANGE lost at 10 mA on the high range, until the low range's current | at most 5 us | 0.088 us (slow) | extracted core, schematic rest | met |
+| overhead_vg1 | mean current from the VG1 driver at 10 mA under pulses | at most 3 uA | 1.53 uA (tt) | extracted core, schematic rest | met |
+| device_stress | largest gate voltage of a g5v0d10v5 device, link sequence and input cut, gear | at most 5.5 V | 5.625 V (fast) | extracted core, schematic rest | missed, pending |
+| device_stress_18 | largest gate voltage of a 1.8 V device in the same run | at most 1.98 V | 2.035 V (fast) | extracted core, schematic rest | missed, pending |
 
-The set-current rows have little margin: the same 30 samples drawn over the schematic core read
-up to 6.2 % at the slow corner (see the design notes).
+The set-current rows have about 0.35 % of margin at the slow corner, set by the sense unit's
+mismatch at 1 uA (see the design notes). The stress rows are missed by nodes that edges carry a
+few tens of millivolts past the rails while VIN sits at exactly 5.5 V: at the second release the
+sense line ISNS dips 0.125 V below GND (5.625 V from gate to bulk of the set amplifier's input
+device), and the VDD18 detector's node in chg_range rises 0.09 V above VIN. The 1.8 V range
+inverter sees 2.035 V when its output is pulled 55 mV below GND at the input cut. Both rows stay
+on the pending list with these figures.
 
 The drawn core has its own configuration, signoff/chg_core.toml:
 
 | item | figure | limit | result | source |
 |---|---|---|---|---|
 | drc | KLayout and Magic rule decks | no error | none | layout |
-| lvs | layout against spice/chg_core.spice | match | 21 devices and 8 ports match | layout |
-| core_copy_10ma | core alone at 10 mA, gates driven through a resistance (3 sigma) | -5 to 5 % | -1.93 % (slow) | extracted |
-| chg_core.area_um2 | core area | at most 100,000 um2 | 92,407 um2 | layout |
+| lvs | layout against spice/chg_core.spice | match | 30 devices and 8 ports match | layout |
+| core_copy_10ma | core alone at 10 mA, gates driven through a resistance (3 sigma) | -5 to 5 % | 2.20 % (slow) | extracted, with sa and sb |
+| chg_core.area_um2 | core area | at most 100,000 um2 | 95,717 um2 | layout |
 | faults | sense gate drawn 6.5 um long; sense unit 3.15 um wide in the schematic | caught | both caught by lvs | layout |
 
 The charger configuration carries the planted fault rset_length (tests/faults/rset_length.patch),
 which draws R_SET 677 um long in place of 615 um. The model takes R_SET from its block run, so
 its current at the nominal setting falls, and the fault run failed row model_cc_typical with
--8.76 % at tt. The fault check took 27 s in that CI run, and the two faults of chg_core 22 s.
+-9.45 % at tt. The fault check took 96 s in that CI run, and the two faults of chg_core 25 s.
 
 ## Use
 
@@ -120,39 +135,42 @@ installs from the system's packages when iverilog or vvp is missing.
 
 ## Run time
 
-Wall time of each bench at the typical corner (the drain benches at the fast corner, headroom at
-the slow one) inside the CI run of 2026-12-23 on a clean clone of the committed tree, taken from
-the times its run folders were written, where up to eight ngspice runs of one thread each shared
-the 8 cores. A bench alone runs faster. An earlier run on the same day, on a busier machine, took
-about twice as long for each bench.
+Wall time of one run of each bench inside the CI run of commit 9fc3894 (tt, or fast for drain,
+drain_sweep and stress, slow for headroom, and one mismatch sample for cv, cc_set and full), taken
+from the times its run folder was written. Up to eight ngspice runs of one thread each of the CI
+run shared the 8 cores, and during most of the run up to three more one-thread simulations of
+other work ran beside them, so these times are longer than a bench alone takes. The merged core
+now has 133 instances instead of 21, because the units are split by their drawn sa and sb.
 
 | bench | analysis | one run |
 |---|---|---|
-| copy | operating points, both ranges at exact currents | 3 s |
-| cc_set | two operating points | 1 s |
-| cv | sweep of the battery source, coarse then fine | 23 s |
-| headroom | operating points at exact current and headroom | 3 s |
-| overhead | transient, 20 us | 2 s |
-| drain | transient, input pulled to 0 V, 250 us | 10 s |
-| drain_sweep | transient, input staircase up to the cell and back | 10 s |
-| full | operating point | 1 s |
-| full_enable | transient, enable with a full cell, 80 us | 41 s |
-| stability | 28 AC analyses, 14 loop cases | 11 s |
-| startup | transient, 100 us ramp, re-enable after 115 us off | 107 s |
-| link | transient, pulses on, off and on, 250 us | 40 s |
-| charge | transient, link on, cc, cv, link off, 305 us | 139 s |
-| reverse | transient, pulses with the input below the cell, 255 us | 124 s |
-| well | two input ramps, then an input cut at 10 mA with pulses | 147 s |
-| model | block runs, parameter file, the model in Icarus and two charger operating points | 22 s |
+| copy | operating points, both ranges at exact currents | 13 s |
+| cc_set | two operating points | 2 s |
+| cv | sweep of the battery source, coarse then fine | 31 s |
+| headroom | operating points at exact current and headroom | 8 s |
+| overhead | transient under pulses, 100 us | 146 s |
+| drain | transient, input pulled to 0 V, 250 us | 23 s |
+| drain_sweep | transient, input staircase up to the cell and back | 18 s |
+| full | operating point | 2 s |
+| full_enable | transient, enable with a full cell, 80 us | 113 s |
+| stability | 28 AC analyses, 14 loop cases | 26 s |
+| startup | transient, 100 us ramp, re-enable after 115 us off | 282 s |
+| link | transient, pulses on, off and on, 250 us | 133 s |
+| charge | transient, link on, cc, cv, link off, 305 us | 417 s |
+| reverse | transient, pulses with the input below the cell, 255 us | 374 s |
+| well | two input ramps, then an input cut at 10 mA with pulses | 403 s |
+| model | block runs, soft-start and link-off transients, the model in Icarus, charger comparisons | 126 s |
+| range | transient, VDD18 lost at 10 mA and ramped back, 115 us | 139 s |
+| stress | transient with every node saved, gear, 262 us | 289 s |
 
-In that run `signoff run signoff/charger.toml` took 754 s in its spec check and 27 s in its
+In that run `signoff run signoff/charger.toml` took 2255 s in its spec check and 96 s in its
 fault check, and `signoff run signoff/chg_core.toml` (DRC, LVS, extraction, 90 mismatch runs of
-the core and both faults) about 100 s. The whole CI run took 862 s (14.4 minutes), under the 30
-minutes that CI aims at on 8 cores, with 157 project tests in `make unit` taking 12 s. The long
-transients (well, charge, reverse, startup) set it.
+the core and both faults) about 310 s. The whole CI run took about 45 minutes, over the 30
+minutes that CI aims at on 8 cores, with 259 project tests in `make unit` taking 33 s. The cv
+bench (180 mismatch runs) and the long transients (charge, well, reverse, startup, stress) set it.
 
 Outside the sign-off, the model's own benches run in `make unit`: tests/model/tb_chg_model.sv
-(52 checks) and the 8 mAh charge of tests/model/tb_charge.sv, which took 2 to 5 s of wall time
+(77 checks) and the 8 mAh charge of tests/model/tb_charge.sv, which took 2 to 5 s of wall time
 for about an hour of cell time on this machine. The taper bench of `make plots`, two dc sweeps of
 the whole charger, took about 3.5 minutes at the typical corner.
 
