@@ -140,6 +140,13 @@ def merge(lines, gates=(), well=WELL):
         # Magic does not say which device sits where, so each (sa, sb) share of a class takes the
         # junction areas averaged over the whole class.
         shares = sorted(lengths[key].items()) if key in lengths else [(None, count)]
+        # a device with all four terminals on one net carries nothing, so its shares are written
+        # as one instance at their mean stress, which saves the simulator a device a column
+        if len(set(group["nets"])) == 1 and shares[0][0] is not None:
+            inverse = sum(share * (1 / (ends[0] + params["l"] / 2) + 1 / (ends[1] + params["l"] / 2))
+                          for ends, share in shares) / count
+            mean = 2 / inverse - params["l"] / 2
+            shares = [((mean, mean), count)]
         for number, (ends, share) in enumerate(shares):
             words = [group["name"] + ("_%d" % number if number else "")] + group["nets"] + [group["model"]]
             words += ["%s=%.6g" % (k, v) for k, v in params.items()]

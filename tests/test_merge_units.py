@@ -99,6 +99,22 @@ def test_classes_split_by_sa_and_sb():
     assert "sa" not in devices["X6"][1]
 
 
+def test_devices_on_one_net_become_one_instance():
+    lines = open(WELL_CASE).readlines()
+    for number in (7, 8):
+        lines.insert(8, "X%d VHI VHI VHI VHI sky130_fd_pr__pfet_g5v0d10v5 ad=0.5 pd=3.8 as=0.5 ps=3.8 w=3.5 l=7\n"
+                     % number)
+    gates = ROW + [unit(0.29, 2.0, gate="VHI", ends=("VHI", "VHI")),
+                   unit(9.0, 0.29, gate="VHI", ends=("VHI", "VHI"))]
+    merged, before, after = merge_units.merge(lines, gates)
+    inert = [line for line in merged if line.startswith("X") and line.split()[1:5] == ["VHI"] * 4]
+    assert before == 9 and after == 6 and len(inert) == 1
+    params = dict(word.split("=") for word in inert[0].split() if "=" in word)
+    assert params["m"] == "2" and params["sa"] == params["sb"]
+    # mean of 1/(sa + l/2) + 1/(sb + l/2) over the two: (0.2639 + 0.1818 + 0.0800 + 0.2639) / 2
+    assert float(params["sa"]) == pytest.approx(2 / 0.39477 - 3.5, abs=0.01)
+
+
 def test_order_of_the_gates_does_not_matter():
     forward = merged_devices(WELL_CASE, ROW)[0]
     backward = merged_devices(WELL_CASE, list(reversed(ROW)))[0]
