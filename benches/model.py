@@ -336,6 +336,14 @@ PARAMETERS = [
   + [f"off_iin_a_{index}" for index in range(len(OFF_LEVELS))]
 
 
+# charge cycle at the design's nominal thresholds, until chg_mon and HOLD in chg_link have block runs
+CYCLE_NOMINAL = {
+    "pre_tap": 0.2, "pre_offset_v": 0.0, "pre_rise_v": 2.6, "pre_fall_v": 2.5,
+    "rch_fall_v": 4.10, "rch_hysteresis_v": 0.02,
+    "term_tap": 0.1, "term_offset_v": 0.0, "term_hysteresis_v": 1e-3, "hold_off_s": 1e-6,
+}
+
+
 def write_parameters(path, values, corner):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
@@ -346,6 +354,9 @@ def write_parameters(path, values, corner):
             if not math.isfinite(values[name]):
                 raise BenchError(f"{name} is {values[name]}")
             handle.write(f"{name} {values[name]:.9e}\n")
+        handle.write("# charge cycle: nominal design values until the block runs of chg_mon and chg_link provide them\n")
+        for name, value in CYCLE_NOMINAL.items():
+            handle.write(f"{name} {value:.9e}\n")
 
 
 # the model in Icarus

@@ -9,11 +9,15 @@ module chg_model (
   input  real  vctl,
   input  real  vref,
   input  logic vg1,
+  input  logic hold = 1'b0,
   output real  ibat,
-  output real  iin
+  output real  iin,
+  output logic pre,
+  output logic term,
+  output logic rch
 );
 
-  localparam integer SCALARS = 29;
+  localparam integer SCALARS = 39;
   localparam integer OFF_POINTS = 14;
   localparam integer KEYS = SCALARS + 3 * OFF_POINTS;
   localparam integer NAME_CHARS = 32;
@@ -34,6 +38,10 @@ module chg_model (
   real soft_delay_s, soft_rise_s, soft_vsel_v, soft_fixed_s, soft_knee_v;
   real rev_on_v, rev_off_v, vdd18_on_v;
   real iq_a;
+  real pre_tap, pre_offset_v, pre_rise_v, pre_fall_v;
+  real rch_fall_v, rch_hysteresis_v;
+  real term_tap, term_offset_v, term_hysteresis_v;
+  real hold_off_s;
   real off_vin_v [0:OFF_POINTS-1];
   real off_drain_a [0:OFF_POINTS-1];
   real off_iin_a [0:OFF_POINTS-1];
@@ -60,6 +68,18 @@ module chg_model (
   integer burst_edge = 0;
   integer release_tag = 0;
   integer pulloff_tag = 0;
+
+  // charge cycle comparators and HOLD
+  // Each comparator starts asserted when EN rises, so a cell inside a hysteresis band at
+  // link-on is taken as below the threshold.
+  reg pre_state = 1'b1;
+  reg rch_state = 1'b1;
+  reg term_state = 1'b1;
+  reg hold_cut = 1'b0;
+  logic hold_previous = 1'b0;
+  real hold_off_ns;
+  integer hold_count = 0;
+  integer hold_tag = 0;
 
   function is_nan(input real value);
     is_nan = value != value;
@@ -218,6 +238,16 @@ module chg_model (
     key_name[26] = "rev_off_v";
     key_name[27] = "vdd18_on_v";
     key_name[28] = "iq_a";
+    key_name[29] = "pre_tap";
+    key_name[30] = "pre_offset_v";
+    key_name[31] = "pre_rise_v";
+    key_name[32] = "pre_fall_v";
+    key_name[33] = "rch_fall_v";
+    key_name[34] = "rch_hysteresis_v";
+    key_name[35] = "term_tap";
+    key_name[36] = "term_offset_v";
+    key_name[37] = "term_hysteresis_v";
+    key_name[38] = "hold_off_s";
     for (index = 0; index < OFF_POINTS; index = index + 1) begin
       $sformat(key, "off_vin_v_%0d", index);
       key_name[SCALARS + index] = key;
@@ -298,6 +328,16 @@ module chg_model (
     rev_off_v = value_of("rev_off_v");
     vdd18_on_v = value_of("vdd18_on_v");
     iq_a = value_of("iq_a");
+    pre_tap = value_of("pre_tap");
+    pre_offset_v = value_of("pre_offset_v");
+    pre_rise_v = value_of("pre_rise_v");
+    pre_fall_v = value_of("pre_fall_v");
+    rch_fall_v = value_of("rch_fall_v");
+    rch_hysteresis_v = value_of("rch_hysteresis_v");
+    term_tap = value_of("term_tap");
+    term_offset_v = value_of("term_offset_v");
+    term_hysteresis_v = value_of("term_hysteresis_v");
+    hold_off_s = value_of("hold_off_s");
     for (index = 0; index < OFF_POINTS; index = index + 1) begin
       off_vin_v[index] = key_value[SCALARS + index];
       off_drain_a[index] = key_value[SCALARS + OFF_POINTS + index];
@@ -318,12 +358,19 @@ module chg_model (
     require(soft_delay_s >= 0.0 && soft_rise_s > 0.0, "soft_delay_s must not be negative and soft_rise_s must be positive");
     require(soft_vsel_v > 0.0 && soft_knee_v > 0.0, "soft_vsel_v and soft_knee_v must be positive");
     require(soft_fixed_s < soft_delay_s + 0.5 * soft_rise_s, "soft_fixed_s must lie below the half-current time");
+    require(pre_tap > 0.0 && pre_tap < 1.0, "pre_tap must lie between 0 and 1");
+    require(pre_rise_v > pre_fall_v && pre_fall_v > 0.0, "pre_rise_v must lie above pre_fall_v, and both above 0 V");
+    require(rch_fall_v > 0.0 && rch_hysteresis_v >= 0.0, "rch_fall_v must be positive and rch_hysteresis_v not negative");
+    require(term_tap > 0.0 && term_tap < 1.0, "term_tap must lie between 0 and 1");
+    require(term_hysteresis_v >= 0.0, "term_hysteresis_v must not be negative");
+    require(hold_off_s >= 0.0, "hold_off_s must not be negative");
     for (index = 1; index < OFF_POINTS; index = index + 1)
       require(off_vin_v[index] > off_vin_v[index - 1], "off_vin_v must rise from point to point");
 
     release_ns = 1.0e9 * release_s;
     pulloff_ns = 1.0e9 * pulloff_s;
     soft_tick_ns = 1.0e9 * soft_rise_s / SOFT_TICKS;
+    hold_off_ns = 1.0e9 * hold_off_s;
     loaded = 1'b1;
   end
 
@@ -353,19 +400,47 @@ module chg_model (
       running = 1'b0;
     end
 
+  // HOLD cuts the current hold_off_s after its latest rise
+  always @(hold_tag)
+    if (hold === 1'b1 && hold_tag == hold_count)
+      hold_cut = 1'b1;
+
   // soft start clock, runs only while the current rises
   always begin
     wait (loaded && en && !soft_done);
     #(soft_tick_ns) soft_tick = !soft_tick;
   end
 
+  task unknown_flags;
+    begin
+      pre = 1'bx;
+      rch = 1'bx;
+      term = 1'bx;
+    end
+  endtask
+
   // currents
   task evaluate;
-    real v_in, v_bat, v_ctl, v_ref, vcvl, drive, ratio, copy_error, ron, icc, ipass, progress;
+    real v_in, v_bat, v_ctl, v_ref, vcvl, vset, drive, ratio, copy_error, ron, icc, ipass, progress;
+    real scale, sense, term_level;
     begin
+      // HOLD, whose fall restarts the soft start as a rise of EN does
+      if (hold === 1'b1 && hold_previous !== 1'b1) begin
+        hold_count = hold_count + 1;
+        hold_tag <= #(hold_off_ns) hold_count;
+      end
+      if (hold !== 1'b1)
+        hold_cut = 1'b0;
+      if (hold === 1'b0 && hold_previous !== 1'b0 && en) begin
+        en_rise_ns = $realtime;
+        soft_done = 1'b0;
+      end
+      hold_previous = hold;
+
       if (is_nan(vin) || is_nan(bat) || is_nan(gnd) || is_nan(vdd18) || is_nan(vctl) || is_nan(vref)) begin
         ibat = NAN;
         iin = NAN;
+        unknown_flags;
       end else begin
         if (vin - bat < rev_on_v)
           rev = 1'b1;
@@ -389,12 +464,20 @@ module chg_model (
         if (running && vg1 !== 1'b0 && vg1 !== 1'b1) begin
           ibat = NAN;
           iin = NAN;
+          unknown_flags;
         end else if (!en) begin
           ibat = -off_table(vin - gnd, 0);
           iin = off_table(vin - gnd, 1);
-        end else if (range_state !== 1'b0 && range_state !== 1'b1) begin
+          pre_state = 1'b1;
+          rch_state = 1'b1;
+          term_state = 1'b1;
+          pre = 1'b0;
+          rch = 1'b0;
+          term = 1'b0;
+        end else if ((range_state !== 1'b0 && range_state !== 1'b1) || (hold !== 1'b0 && hold !== 1'b1)) begin
           ibat = NAN;
           iin = NAN;
+          unknown_flags;
         end else begin
           v_in = vin - gnd;
           v_bat = bat - gnd;
@@ -404,9 +487,25 @@ module chg_model (
           copy_error = range_state ? copy_error_high : copy_error_low;
           ron = range_state ? ron_high_ohm : ron_low_ohm;
 
+          // cell thresholds, which scale with VREF
+          scale = v_ref / cv_vref_v;
+          if (v_bat < pre_fall_v * scale)
+            pre_state = 1'b1;
+          else if (v_bat > pre_rise_v * scale)
+            pre_state = 1'b0;
+          if (v_bat < rch_fall_v * scale)
+            rch_state = 1'b1;
+          else if (v_bat > (rch_fall_v + rch_hysteresis_v) * scale)
+            rch_state = 1'b0;
+
+          // Below about 1.5 V of cell the equaliser has lost its input range and the current
+          // is not accurate, but it stays below the set current: the model gives it the
+          // precharge current all the same.
+          vset = pre_state ? pre_tap * v_ctl + pre_offset_v : v_ctl;
+
           // each input carries its own offset, and the current is clamped only after them
           vcvl = clamp(cv_level_v + cv_gain * (cv_point_v * v_ref / cv_vref_v - v_bat), 0.0, v_in);
-          drive = smooth_min(v_ctl + offset_at(v_ctl), vcvl + iset_cv_offset_v);
+          drive = smooth_min(vset + offset_at(vset), vcvl + iset_cv_offset_v);
           icc = ratio * drive / rset_ohm * (1.0 + copy_error);
           if (icc < 0.0)
             icc = 0.0;
@@ -422,6 +521,19 @@ module chg_model (
           ipass = (v_in - v_bat > 0.0 ? v_in - v_bat : 0.0) / ron;
           if (icc < ipass)
             ipass = icc;
+          if (hold_cut)
+            ipass = 0.0;
+
+          // termination, sense voltage against the VCTL tap
+          sense = ipass * rset_ohm / (ratio * (1.0 + copy_error));
+          term_level = term_tap * v_ctl + term_offset_v;
+          if (sense < term_level)
+            term_state = 1'b1;
+          else if (sense > term_level + term_hysteresis_v)
+            term_state = 1'b0;
+          pre = pre_state;
+          rch = rch_state;
+          term = term_state;
 
           ibat = ipass - cv_divider_a;
           iin = ipass * (1.0 + 1.0 / (ratio * (1.0 + copy_error))) + iq_a;
@@ -430,7 +542,7 @@ module chg_model (
     end
   endtask
 
-  always @(vin, bat, gnd, vdd18, range, vctl, vref, vg1, running, loaded, soft_tick)
+  always @(vin, bat, gnd, vdd18, range, vctl, vref, vg1, hold, hold_cut, running, loaded, soft_tick)
     if (loaded)
       evaluate;
 

@@ -258,7 +258,7 @@ def test_values_in_any_form(point_image, tmp_path):
                                            for line in lines], "soft_fixed_s must lie below the half-current time"),
     ("no_soft_rise", lambda lines: [line.replace("soft_rise_s 14e-6", "soft_rise_s 0") for line in lines],
      "soft_rise_s must be positive"),
-    ("empty", lambda lines: [], "71 missing keys"),
+    ("empty", lambda lines: [], "81 missing keys"),
 ])
 def test_bad_parameter_file(point_image, tmp_path, name, change, message):
     variant = write_variant(tmp_path, name + ".txt", change)
