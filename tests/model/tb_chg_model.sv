@@ -10,11 +10,13 @@ module tb_chg_model;
 
   real vin, bat, gnd, vdd18, vctl, vref;
   real ibat, iin;
-  logic range_pin, vg1;
+  logic range_pin, vg1, hold_pin;
+  logic pre_pin, term_pin, rch_pin;
 
   chg_model dut (
     .vin(vin), .bat(bat), .gnd(gnd), .vdd18(vdd18), .range(range_pin),
-    .vctl(vctl), .vref(vref), .vg1(vg1), .ibat(ibat), .iin(iin)
+    .vctl(vctl), .vref(vref), .vg1(vg1), .hold(hold_pin), .ibat(ibat), .iin(iin),
+    .pre(pre_pin), .term(term_pin), .rch(rch_pin)
   );
 
   // parameters, read from the same file as the model
@@ -29,10 +31,14 @@ module tb_chg_model;
   real soft_delay_s, soft_rise_s, soft_vsel_v, soft_fixed_s, soft_knee_v;
   real rev_on_v, rev_off_v, vdd18_on_v;
   real iq_a;
+  real pre_tap, pre_offset_v, pre_rise_v, pre_fall_v;
+  real rch_fall_v, rch_hysteresis_v;
+  real term_tap, term_offset_v, term_hysteresis_v;
+  real hold_off_s;
   real off_vin_v [0:OFF_POINTS-1];
   real off_drain_a [0:OFF_POINTS-1];
   real off_iin_a [0:OFF_POINTS-1];
-  real release_ns, pulloff_ns, tick_ns;
+  real release_ns, pulloff_ns, tick_ns, hold_off_ns;
   integer mismatches = 0;
 
   task read_param(input [8*32-1:0] name, output real value);
@@ -129,6 +135,33 @@ module tb_chg_model;
     on_iin = pass_current(high, v_in, v_bat, v_ctl, v_ref) * (1.0 + 1.0 / (ratio_of(high) * (1.0 + copy_of(high)))) + iq_a;
   endfunction
 
+  // charge cycle
+  function real pre_vset(input real v_ctl);
+    pre_vset = pre_tap * v_ctl + pre_offset_v;
+  endfunction
+
+  function real sense_of(input high, input real v_in, input real v_bat, input real v_ctl, input real v_ref);
+    sense_of = pass_current(high, v_in, v_bat, v_ctl, v_ref) * rset_ohm / (ratio_of(high) * (1.0 + copy_of(high)));
+  endfunction
+
+  // cell voltage in cv at which the sense voltage is target, found on the falling side
+  function real bat_for_sense(input high, input real v_in, input real v_ctl, input real v_ref, input real target);
+    real low, top, middle;
+    integer i;
+    begin
+      low = cv_point_v * v_ref / cv_vref_v - 0.5;
+      top = cv_point_v * v_ref / cv_vref_v + 0.5;
+      for (i = 0; i < 80; i = i + 1) begin
+        middle = 0.5 * (low + top);
+        if (sense_of(high, v_in, middle, v_ctl, v_ref) > target)
+          low = middle;
+        else
+          top = middle;
+      end
+      bat_for_sense = 0.5 * (low + top);
+    end
+  endfunction
+
   // soft start: half-current time t0 + K / min(drive, knee), which passes the fit point
   function real soft_half_s(input real drive);
     real v, reference, fit_half;
@@ -214,6 +247,30 @@ module tb_chg_model;
         $display("PASS %0s: %.3f ns, expected %.3f ns plus at most one tick", name, got, want);
       else begin
         $display("FAIL %0s: %.3f ns, expected %.3f ns plus at most one tick of %.3f ns", name, got, want, tick_ns);
+        failures = failures + 1;
+      end
+    end
+  endtask
+
+  task check_flag(input [8*40-1:0] name, input logic got, input logic want);
+    begin
+      checks = checks + 1;
+      if (got === want)
+        $display("PASS %0s: %b", name, got);
+      else begin
+        $display("FAIL %0s: %b, expected %b", name, got, want);
+        failures = failures + 1;
+      end
+    end
+  endtask
+
+  task check_flags_low(input [8*40-1:0] name);
+    begin
+      checks = checks + 1;
+      if (pre_pin === 1'b0 && term_pin === 1'b0 && rch_pin === 1'b0)
+        $display("PASS %0s", name);
+      else begin
+        $display("FAIL %0s: pre %b, term %b, rch %b", name, pre_pin, term_pin, rch_pin);
         failures = failures + 1;
       end
     end
@@ -313,13 +370,14 @@ module tb_chg_model;
   endtask
 
   real vctl_0p5ma, vctl_10ma, headroom, margin, cv_ibat_point, cv_ibat_between, cv_ibat_above, cc_ibat;
-  real t0, t_en, drive, meet, handover_ibat;
+  real t0, t_en, drive, meet, handover_ibat, scale, level;
   reg [8*32-1:0] key;
   integer index;
 
   initial begin
     vg1 = 1'b0;
     range_pin = 1'b0;
+    hold_pin = 1'b0;
     gnd = 0.0;
     vdd18 = 1.8;
     vin = 5.0;
@@ -358,6 +416,16 @@ module tb_chg_model;
     read_param("rev_off_v", rev_off_v);
     read_param("vdd18_on_v", vdd18_on_v);
     read_param("iq_a", iq_a);
+    read_param("pre_tap", pre_tap);
+    read_param("pre_offset_v", pre_offset_v);
+    read_param("pre_rise_v", pre_rise_v);
+    read_param("pre_fall_v", pre_fall_v);
+    read_param("rch_fall_v", rch_fall_v);
+    read_param("rch_hysteresis_v", rch_hysteresis_v);
+    read_param("term_tap", term_tap);
+    read_param("term_offset_v", term_offset_v);
+    read_param("term_hysteresis_v", term_hysteresis_v);
+    read_param("hold_off_s", hold_off_s);
     for (index = 0; index < OFF_POINTS; index = index + 1) begin
       $sformat(key, "off_vin_v_%0d", index);
       read_param(key, off_vin_v[index]);
@@ -369,6 +437,7 @@ module tb_chg_model;
     release_ns = 1.0e9 * release_s;
     pulloff_ns = 1.0e9 * pulloff_s;
     tick_ns = 1.0e9 * soft_rise_s / SOFT_TICKS;
+    hold_off_ns = 1.0e9 * hold_off_s;
     vctl_0p5ma = 0.5e-3 * rset_ohm / ratio_low;
     vctl_10ma = 10.0e-3 * rset_ohm / ratio_high;
     vctl = vctl_0p5ma;
@@ -403,6 +472,16 @@ module tb_chg_model;
     same("rev_off_v", rev_off_v, dut.rev_off_v);
     same("vdd18_on_v", vdd18_on_v, dut.vdd18_on_v);
     same("iq_a", iq_a, dut.iq_a);
+    same("pre_tap", pre_tap, dut.pre_tap);
+    same("pre_offset_v", pre_offset_v, dut.pre_offset_v);
+    same("pre_rise_v", pre_rise_v, dut.pre_rise_v);
+    same("pre_fall_v", pre_fall_v, dut.pre_fall_v);
+    same("rch_fall_v", rch_fall_v, dut.rch_fall_v);
+    same("rch_hysteresis_v", rch_hysteresis_v, dut.rch_hysteresis_v);
+    same("term_tap", term_tap, dut.term_tap);
+    same("term_offset_v", term_offset_v, dut.term_offset_v);
+    same("term_hysteresis_v", term_hysteresis_v, dut.term_hysteresis_v);
+    same("hold_off_s", hold_off_s, dut.hold_off_s);
     for (index = 0; index < OFF_POINTS; index = index + 1) begin
       same("off_vin_v", off_vin_v[index], dut.off_vin_v[index]);
       same("off_drain_a", off_drain_a[index], dut.off_drain_a[index]);
@@ -414,6 +493,7 @@ module tb_chg_model;
     #1000;
     check_close("off_before_pulses", ibat, -off_value(vin, 1'b1), 1.0e-9);
     check_close("off_input_current", iin, off_value(vin, 1'b0), 1.0e-9);
+    check_flags_low("flags_low_before_pulses");
 
     // release, soft start and cc on the low range
     drive = drive_of(vin, bat, vctl, vref);
@@ -666,6 +746,194 @@ module tb_chg_model;
     finish_start(drive_of(vin, bat, vctl, vref));
     check_close("on_after_vin_returns", ibat, on_ibat(1, vin, bat, vctl, vref), 1.0e-6);
 
+    // precharge threshold, falling then rising through its hysteresis
+    range_pin = 1'b0;
+    vctl = vctl_0p5ma;
+    vref = 1.2;
+    bat = 3.7;
+    settle;
+    check_flag("pre_clear_in_fast_charge", pre_pin, 1'b0);
+    cc_ibat = ibat;
+    scale = vref / cv_vref_v;
+    margin = 0.1 * (pre_rise_v - pre_fall_v) * scale;
+    bat = pre_fall_v * scale + margin;
+    settle;
+    check_flag("pre_held_falling", pre_pin, 1'b0);
+    check_close("fast_charge_above_fall", ibat, on_ibat(0, vin, bat, vctl, vref), 1.0e-6);
+    bat = pre_fall_v * scale - margin;
+    settle;
+    check_flag("pre_asserted_falling", pre_pin, 1'b1);
+    check_close("precharge_current", ibat, on_ibat(0, vin, bat, pre_vset(vctl), vref), 1.0e-6);
+    check_close("precharge_fifth", (ibat + cv_divider_a) / (cc_ibat + cv_divider_a), 0.2, 0.05);
+    bat = pre_rise_v * scale - margin;
+    settle;
+    check_flag("pre_held_rising", pre_pin, 1'b1);
+    check_close("precharge_below_rise", ibat, on_ibat(0, vin, bat, pre_vset(vctl), vref), 1.0e-6);
+    bat = pre_rise_v * scale + margin;
+    settle;
+    check_flag("pre_cleared_rising", pre_pin, 1'b0);
+    check_close("fast_charge_after_precharge", ibat, on_ibat(0, vin, bat, vctl, vref), 1.0e-6);
+
+    // a deeply discharged cell takes the precharge current
+    bat = 1.0;
+    settle;
+    check_flag("pre_deep_cell", pre_pin, 1'b1);
+    check_close("precharge_deep_cell", ibat, on_ibat(0, vin, bat, pre_vset(vctl), vref), 1.0e-6);
+    range_pin = 1'b1;
+    vctl = vctl_10ma;
+    settle;
+    check_close("precharge_high_range", ibat, on_ibat(1, vin, bat, pre_vset(vctl), vref), 1.0e-6);
+    range_pin = 1'b0;
+    vctl = vctl_0p5ma;
+
+    // precharge thresholds at VREF 1.5 V
+    vref = 1.5;
+    scale = vref / cv_vref_v;
+    margin = 0.1 * (pre_rise_v - pre_fall_v) * scale;
+    bat = pre_rise_v * scale - margin;
+    settle;
+    check_flag("pre_vref_held_rising", pre_pin, 1'b1);
+    bat = pre_rise_v * scale + margin;
+    settle;
+    check_flag("pre_vref_cleared_rising", pre_pin, 1'b0);
+    bat = pre_fall_v * scale + margin;
+    settle;
+    check_flag("pre_vref_held_falling", pre_pin, 1'b0);
+    bat = pre_fall_v * scale - margin;
+    settle;
+    check_flag("pre_vref_asserted_falling", pre_pin, 1'b1);
+
+    // recharge threshold, falling then rising through its hysteresis
+    vref = 1.2;
+    scale = vref / cv_vref_v;
+    margin = 0.1 * rch_hysteresis_v * scale;
+    bat = (rch_fall_v + rch_hysteresis_v) * scale + 10.0 * margin;
+    settle;
+    check_flag("rch_clear_above", rch_pin, 1'b0);
+    bat = rch_fall_v * scale + margin;
+    settle;
+    check_flag("rch_held_falling", rch_pin, 1'b0);
+    bat = rch_fall_v * scale - margin;
+    settle;
+    check_flag("rch_asserted_falling", rch_pin, 1'b1);
+    bat = (rch_fall_v + rch_hysteresis_v) * scale - margin;
+    settle;
+    check_flag("rch_held_rising", rch_pin, 1'b1);
+    bat = (rch_fall_v + rch_hysteresis_v) * scale + margin;
+    settle;
+    check_flag("rch_cleared_rising", rch_pin, 1'b0);
+    vref = 1.1;
+    scale = vref / cv_vref_v;
+    margin = 0.1 * rch_hysteresis_v * scale;
+    bat = rch_fall_v * scale + margin;
+    settle;
+    check_flag("rch_vref_held_falling", rch_pin, 1'b0);
+    bat = rch_fall_v * scale - margin;
+    settle;
+    check_flag("rch_vref_asserted_falling", rch_pin, 1'b1);
+
+    // termination, the cv taper taking the sense voltage through the VCTL tap
+    vref = 1.2;
+    scale = vref / cv_vref_v;
+    vctl = 0.8;
+    bat = 3.7;
+    settle;
+    check_flag("term_clear_in_cc", term_pin, 1'b0);
+    level = term_tap * vctl + term_offset_v;
+    margin = 0.1 * term_hysteresis_v;
+    bat = bat_for_sense(0, vin, vctl, vref, level + margin);
+    settle;
+    check_close("term_sense_placed", sense_of(0, vin, bat, vctl, vref), level + margin, 1.0e-6);
+    check_flag("term_held_falling", term_pin, 1'b0);
+    bat = bat_for_sense(0, vin, vctl, vref, level - margin);
+    settle;
+    check_flag("term_asserted_falling", term_pin, 1'b1);
+    bat = bat_for_sense(0, vin, vctl, vref, level + term_hysteresis_v - margin);
+    settle;
+    check_flag("term_held_rising", term_pin, 1'b1);
+    bat = bat_for_sense(0, vin, vctl, vref, level + term_hysteresis_v + margin);
+    settle;
+    check_flag("term_cleared_rising", term_pin, 1'b0);
+    range_pin = 1'b1;
+    vctl = 1.0;
+    level = term_tap * vctl + term_offset_v;
+    bat = bat_for_sense(1, vin, vctl, vref, level + margin);
+    settle;
+    check_flag("term_high_range_held", term_pin, 1'b0);
+    bat = bat_for_sense(1, vin, vctl, vref, level - margin);
+    settle;
+    check_flag("term_high_range_asserted", term_pin, 1'b1);
+
+    // HOLD cuts the current after hold_off_s, and the comparators run on
+    range_pin = 1'b0;
+    vctl = vctl_0p5ma;
+    bat = 3.7;
+    settle;
+    check_close("cc_before_hold", ibat, on_ibat(0, vin, bat, vctl, vref), 1.0e-6);
+    ibat_changes = 0;
+    t0 = $realtime;
+    hold_pin = 1'b1;
+    pulse_for(hold_off_ns + 300.0);
+    check_time("hold_off_time", ibat_changed_at - t0, hold_off_ns);
+    check_true("hold_off_single_step", ibat_changes == 1);
+    check_close("hold_current_zero", ibat, -cv_divider_a, 1.0e-9);
+    check_close("hold_input_current", iin, iq_a, 1.0e-9);
+    check_flag("term_while_hold", term_pin, 1'b1);
+    bat = (rch_fall_v + rch_hysteresis_v) * scale + 0.01;
+    settle;
+    check_flag("rch_cleared_while_hold", rch_pin, 1'b0);
+    bat = rch_fall_v * scale - 0.01;
+    settle;
+    check_flag("rch_asserted_while_hold", rch_pin, 1'b1);
+    bat = pre_fall_v * scale - 0.01;
+    settle;
+    check_flag("pre_asserted_while_hold", pre_pin, 1'b1);
+    check_close("hold_current_zero_in_precharge", ibat, -cv_divider_a, 1.0e-9);
+    bat = 3.7;
+    settle;
+    check_flag("pre_cleared_while_hold", pre_pin, 1'b0);
+
+    // the fall of HOLD restarts the soft start
+    drive = drive_of(vin, bat, vctl, vref);
+    watch_start(pass_current(0, vin, bat, vctl, vref));
+    t_en = $realtime;
+    hold_pin = 1'b0;
+    settle;
+    check_close("hold_release_soft_start", ibat, -cv_divider_a, 1.0e-9);
+    finish_start(drive);
+    check_tick("hold_soft_start_half", half_at - t_en, soft_time_ns(drive, 0.5));
+    watch_start(0.0);
+    check_close("cc_after_hold", ibat, on_ibat(0, vin, bat, vctl, vref), 1.0e-6);
+    check_flag("term_cleared_after_hold", term_pin, 1'b0);
+
+    // comparator outputs low while EN is low, and HOLD kept through a link-on
+    hold_pin = 1'b1;
+    link_off;
+    check_flags_low("flags_low_while_off");
+    bat = 0.5 * (pre_fall_v + pre_rise_v) * scale;
+    #10;
+    check_flags_low("flags_low_off_in_precharge");
+    pulse_for(release_ns + 300.0);
+    check_true("link_on_with_hold", dut.en === 1'b1);
+    check_close("hold_at_link_on", ibat, -cv_divider_a, 1.0e-9);
+    check_flag("pre_starts_asserted_in_band", pre_pin, 1'b1);
+    check_flag("term_asserted_with_hold", term_pin, 1'b1);
+    check_flag("rch_asserted_with_hold", rch_pin, 1'b1);
+    hold_pin = 1'b0;
+    finish_start(drive_of(vin, bat, pre_vset(vctl), vref));
+    check_close("precharge_after_hold", ibat, on_ibat(0, vin, bat, pre_vset(vctl), vref), 1.0e-6);
+
+    // rev also lowers the outputs
+    vin = bat + rev_on_v - 0.01;
+    settle;
+    check_flags_low("flags_low_under_rev");
+    vin = 5.0;
+    bat = 3.7;
+    range_pin = 1'b1;
+    vctl = vctl_10ma;
+    finish_start(drive_of(vin, bat, vctl, vref));
+    check_close("on_after_charge_cycle", ibat, on_ibat(1, vin, bat, vctl, vref), 1.0e-6);
+
     // unknown inputs
     watch_nan = 1'b0;
     range_pin = 1'bx;
@@ -683,6 +951,12 @@ module tb_chg_model;
     vg1 = 1'b0;
     settle;
     check_close("vg1_recovers", ibat, on_ibat(0, vin, bat, vctl, vref), 1.0e-6);
+    hold_pin = 1'bx;
+    #10;
+    check_true("x_hold_nan", ibat != ibat && iin != iin);
+    hold_pin = 1'b0;
+    finish_start(drive_of(vin, bat, vctl, vref));
+    check_close("hold_recovers", ibat, on_ibat(0, vin, bat, vctl, vref), 1.0e-6);
     vctl = NAN;
     #10;
     check_true("nan_input", ibat != ibat && iin != iin);
