@@ -301,15 +301,23 @@ def test_charge(charge_image, params, capsys):
     wall = time.monotonic() - start
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
     with capsys.disabled():
-        print(f"\nmodel charge ({stem(params)}): wall {wall:.1f} s, cc {figures.get('cc_time_s')} s, "
-              f"total {figures.get('total_time_s')} s, charge {figures.get('charge_mah')} mAh "
-              f"({figures.get('charge_pct')} %)")
+        print(f"\nmodel charge ({stem(params)}): wall {wall:.1f} s, precharge {figures.get('precharge_time_s')} s, "
+              f"cc {figures.get('cc_time_s')} s, total {figures.get('total_time_s')} s, "
+              f"charge {figures.get('charge_mah')} mAh ({figures.get('charge_pct')} %)")
     assert code == 0, output
     with open(csv) as handle:
         rows = [line.strip().split(",") for line in handle]
-    assert rows[0] == ["time_s", "vbat_v", "ibat_a", "soc"]
+    assert rows[0] == ["time_s", "vbat_v", "ibat_a", "soc", "pre"]
     assert float(rows[-1][0]) == pytest.approx(float(figures["total_time_s"]))
     assert float(rows[-1][2]) < 0.4e-3
+
+    # precharge from the 2.0 V cell, at a fifth of the cc current, until the 2.6 V threshold
+    assert rows[1][4] == "1" and float(rows[1][1]) == pytest.approx(2.0, abs=0.01)
+    precharge = [row for row in rows[1:] if row[4] == "1"]
+    assert len(precharge) == float(figures["precharge_time_s"]) > 10
+    assert all(float(row[2]) == pytest.approx(0.2 * float(figures["cc_current_a"]), rel=0.02) for row in precharge)
+    assert float(precharge[-1][1]) < 2.6 < float(rows[len(precharge) + 1][1])
+    assert all(row[4] == "0" for row in rows[len(precharge) + 1:])
 
 
 # planted bugs

@@ -194,6 +194,33 @@ def test_write_parameters(tmp_path):
     assert float(pairs["rch_fall_v"]) == 4.1 and float(pairs["term_tap"]) == 0.1
 
 
+def typical_case():
+    values = {}
+    with open(os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")) as handle:
+        for line in handle:
+            words = line.split("#", 1)[0].split()
+            if words:
+                values[words[0]] = float(words[1])
+    return values
+
+
+def test_typical_case_holds_the_nominal_cycle_values():
+    values = typical_case()
+    assert {name: values[name] for name in model.CYCLE_NOMINAL} == model.CYCLE_NOMINAL
+
+
+def test_written_parameters_run_the_model(tmp_path):
+    path = str(tmp_path / "chg_model.params")
+    model.write_parameters(path, typical_case(), "tt")
+    image = model.compile_model(str(tmp_path))
+    log = str(tmp_path / "model_point.log")
+    pins = {"vin": 5.0, "vctl": 0.2, "vref": 1.2, "vdd18": 1.8, "range": 0}
+    fast = model.run_model(image, path, dict(pins, bat=3.7), log)
+    precharge = model.run_model(image, path, dict(pins, bat=2.0), log)
+    assert fast == pytest.approx(0.5e-3, rel=0.02)
+    assert precharge == pytest.approx(0.1e-3, rel=0.05)
+
+
 def test_write_parameters_missing_key_fails(tmp_path):
     values = complete_parameters()
     del values["ron_high_ohm"]
