@@ -29,6 +29,10 @@ CV_VREF = 1.2
 CV_LEVEL = 0.6
 CV_SPAN = (0.3, 0.9)
 
+# The precharge threshold scales with VREF and lies at 3.25 V with VREF at 1.5 V, so the cc points
+# keep VREF at 1.2 V where the cell sits below 3.4 V (the slow corner), to stay in fast charge.
+PRECHARGE_CLEAR_CELL = 3.4
+
 # nominal set point of the typical figure, VCTL 0.2 V on the low range over 200 kohm
 NOMINAL_VCTL = 0.2
 NOMINAL_RSET = 200e3
@@ -404,11 +408,16 @@ def offset_at(values, vctl):
     return values["iset_offset_low_v"] + share * (values["iset_offset_high_v"] - values["iset_offset_low_v"])
 
 
+def cc_vref(cell):
+    """VREF of the cc points: raised where the cell lies above the raised precharge threshold."""
+    return VREF_CC if cell > PRECHARGE_CLEAR_CELL else CV_VREF
+
+
 def soft_run(folder, name, settings, current, range_level, ratio, rset, stop):
     vctl = current * rset / ratio
     text = deck("model_soft.sp", dict(
         settings, current_ma=f"{1e3 * current:g}", range_level=range_level * settings["vdd18"],
-        vctl=f"{vctl:.9g}", vref=VREF_CC, cell=settings["cc_bat"], start=SOFT_START,
+        vctl=f"{vctl:.9g}", vref=settings["vref_cc"], cell=settings["cc_bat"], start=SOFT_START,
         start_edge=SOFT_START + 2e-9, stop=f"{stop:.6g}", table=f"{name}.dat"))
     run_deck(folder, name, text, [])
     table = read_table(os.path.join(folder, f"{name}.dat"))
@@ -425,7 +434,7 @@ def soft_stop(first_half, drive):
 def characterise(folder, header, netlist, vdd, vdd18):
     settings = {
         "header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "vdd18": vdd18,
-        "cc_bat": vdd - HEADROOM, "vref_cc": VREF_CC, "cv_vref": CV_VREF, "cv_level": CV_LEVEL,
+        "cc_bat": vdd - HEADROOM, "vref_cc": cc_vref(vdd - HEADROOM), "cv_vref": CV_VREF, "cv_level": CV_LEVEL,
         "nominal_vctl": NOMINAL_VCTL, "ron_bat": vdd - 0.1,
         "gate_start": vdd - 1.5, "gate_low": vdd - 2.5, "gate_high": vdd - 0.6,
         "low_current": POINTS["low"][0], "low_ratio": POINTS["low"][2],
@@ -571,7 +580,7 @@ def compare(folder, settings, values, image, parameters, first_half):
         vctl, times = soft_run(folder, name, settings, current, range_level, ratio, rset,
                                soft_stop(first_half, drive))
         model_current, model_half = run_model(image, parameters, {
-            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": VREF_CC,
+            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": settings["vref_cc"],
             "vdd18": settings["vdd18"], "range": range_level}, log, names=("ibat_a", "half_time_s"))
         error = relative_error_pct(model_half, times["half_s"])
         errors.append(error)

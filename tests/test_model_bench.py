@@ -221,6 +221,13 @@ def test_written_parameters_run_the_model(tmp_path):
     assert precharge == pytest.approx(0.1e-3, rel=0.05)
 
 
+@pytest.mark.parametrize("vdd, vref", [(5.0, 1.5), (3.6, 1.2), (5.5, 1.5), (4.1, 1.2), (4.3, 1.5)])
+def test_cc_vref_keeps_fast_charge(vdd, vref):
+    cell = vdd - model.HEADROOM
+    assert model.cc_vref(cell) == vref
+    assert cell > model.CYCLE_NOMINAL["pre_rise_v"] * vref / model.CV_VREF + 0.1
+
+
 def test_write_parameters_missing_key_fails(tmp_path):
     values = complete_parameters()
     del values["ron_high_ohm"]
