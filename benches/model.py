@@ -326,6 +326,95 @@ def bisect_falling(function, low, high, target, steps):
     return 0.5 * (low + high)
 
 
+# charge-cycle figures from block runs of chg_mon and of HOLD in chg_link, for the runs to come
+
+def falling_edges(time, value, level):
+    return rising_edges(time, -value, -level)
+
+
+def hysteresis_thresholds(time, sweep, flag, logic_high):
+    """Sweep values at which a flag that is asserted below its threshold asserts and clears,
+    over one sweep down and back up."""
+    require_finite("hysteresis sweep", time, sweep, flag)
+    level = 0.5 * logic_high
+    turn = int(np.argmin(sweep))
+    if not sweep[0] > sweep[turn] < sweep[-1]:
+        raise MeasureError("the sweep does not fall and rise again")
+    if flag[0] >= level:
+        raise MeasureError("the flag is asserted at the start of the sweep")
+    rises, falls = rising_edges(time, flag, level), falling_edges(time, flag, level)
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"the flag rises {len(rises)} and falls {len(falls)} times, not once each")
+    if not rises[0] <= time[turn] <= falls[0]:
+        raise MeasureError("the flag does not assert on the way down and clear on the way up")
+    asserted, cleared = float(np.interp(rises[0], time, sweep)), float(np.interp(falls[0], time, sweep))
+    if cleared < asserted:
+        raise MeasureError(f"the flag clears at {cleared:.4f}, below where it asserts ({asserted:.4f})")
+    return asserted, cleared
+
+
+def cell_thresholds(vref, pre, rch):
+    """Precharge and recharge thresholds from cell sweeps (time, V(BAT), flag, logic high) at vref,
+    referred to VREF = CV_VREF as the model takes them."""
+    if not vref > 0:
+        raise MeasureError(f"VREF must be positive, not {vref:g}")
+    scale = CV_VREF / vref
+    pre_fall, pre_rise = hysteresis_thresholds(*pre)
+    rch_fall, rch_clear = hysteresis_thresholds(*rch)
+    return {"pre_rise_v": scale * pre_rise, "pre_fall_v": scale * pre_fall,
+            "rch_fall_v": scale * rch_fall, "rch_hysteresis_v": scale * (rch_clear - rch_fall)}
+
+
+def tap_fit(points):
+    """Ratio and offset of a tap over VCTL, from (VCTL, tap voltage) at two or more levels."""
+    if len(points) < 2:
+        raise MeasureError("a tap needs at least two VCTL levels")
+    vctl, value = np.array(points, dtype=float).T
+    require_finite("tap", vctl, value)
+    if np.ptp(vctl) < 0.1:
+        raise MeasureError("the VCTL levels of a tap lie within 0.1 V")
+    ratio, offset = np.polyfit(vctl, value, 1)
+    return float(ratio), float(offset)
+
+
+def precharge_tap(points):
+    """VSET against VCTL while PRE is asserted."""
+    ratio, offset = tap_fit(points)
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the precharge tap ratio {ratio:.4f} lies outside 0 to 1")
+    return {"pre_tap": ratio, "pre_offset_v": offset}
+
+
+def termination(sweeps):
+    """Termination tap from ISNS sweeps (VCTL, time, V(ISNS), TERM, logic high) at two or more VCTL."""
+    levels, widths = [], []
+    for vctl, time, sense, flag, logic_high in sweeps:
+        asserted, cleared = hysteresis_thresholds(time, sense, flag, logic_high)
+        levels.append((vctl, asserted))
+        widths.append(cleared - asserted)
+    ratio, offset = tap_fit(levels)
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the termination tap ratio {ratio:.4f} lies outside 0 to 1")
+    return {"term_tap": ratio, "term_offset_v": offset, "term_hysteresis_v": float(np.mean(widths))}
+
+
+def hold_off_time(time, hold, current, logic_high, share=0.01):
+    """HOLD rising through half its swing to the cell current staying below share of its value then."""
+    require_finite("hold step", time, hold, current)
+    rise = crossing(time, hold, 0.5 * logic_high, "rise")
+    before = float(np.interp(rise, time, current))
+    if before <= 0:
+        raise MeasureError(f"no charge current when HOLD rises ({before:g} A)")
+    above = np.nonzero((time >= rise) & (current > share * before))[0]
+    if len(above) == 0:
+        raise MeasureError("the current is already off when HOLD rises")
+    last = above[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the current is not off by the end of the run")
+    off = crossing(time[last:last + 2], current[last:last + 2], share * before, "fall")
+    return {"hold_off_s": off - rise}
+
+
 # parameter file
 
 PARAMETERS = [

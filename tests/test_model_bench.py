@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, column, read_table  # noqa: E402
 
 
 # figures printed by a deck
@@ -519,3 +519,170 @@ def test_soft_start_times_nan_fails():
 def test_soft_start_fit_nan_fails():
     with pytest.raises(MeasureError, match="not finite"):
         model.soft_start_fit([(1.0, 30e-6), (0.4, math.nan), (0.2, 90e-6)])
+
+
+# charge-cycle figures from block runs
+
+CYCLE_SWEEP = os.path.join(os.path.dirname(__file__), "cases", "model_cycle_cell_sweep.dat")
+
+
+def cell_sweep():
+    table = read_table(CYCLE_SWEEP)
+    time, bat = column(table, "time_s"), column(table, "bat_v")
+    return (time, bat, column(table, "pre_v"), 5.0), (time, bat, column(table, "rch_v"), 5.0)
+
+
+def test_cell_thresholds_written_case():
+    pre, rch = cell_sweep()
+    values = model.cell_thresholds(1.2, pre, rch)
+    assert values["pre_fall_v"] == pytest.approx(2.50, abs=1e-9)
+    assert values["pre_rise_v"] == pytest.approx(2.60, abs=1e-9)
+    assert values["rch_fall_v"] == pytest.approx(4.10, abs=1e-9)
+    assert values["rch_hysteresis_v"] == pytest.approx(0.02, abs=1e-9)
+
+
+def test_cell_thresholds_referred_to_the_cv_reference():
+    pre, rch = cell_sweep()
+    values = model.cell_thresholds(1.5, pre, rch)
+    assert values["pre_rise_v"] == pytest.approx(2.60 * 1.2 / 1.5, abs=1e-9)
+    assert values["rch_hysteresis_v"] == pytest.approx(0.02 * 1.2 / 1.5, abs=1e-9)
+
+
+def test_cell_thresholds_swapped_flags_differ():
+    pre, rch = cell_sweep()
+    values = model.cell_thresholds(1.2, rch, pre)
+    assert values["pre_rise_v"] == pytest.approx(4.12, abs=1e-9)
+    assert values["rch_hysteresis_v"] == pytest.approx(0.10, abs=1e-9)
+
+
+def test_hysteresis_flag_asserted_at_start():
+    time, bat, flag, high = cell_sweep()[0]
+    with pytest.raises(MeasureError, match="asserted at the start"):
+        model.hysteresis_thresholds(time, bat, np.where(time < 2e-6, 5.0, flag), high)
+
+
+def test_hysteresis_flag_chatters():
+    time, bat, flag, high = cell_sweep()[0]
+    chatter = flag.copy()
+    chatter[100] = 5.0
+    with pytest.raises(MeasureError, match="rises 2"):
+        model.hysteresis_thresholds(time, bat, chatter, high)
+
+
+def test_hysteresis_flag_never_clears():
+    time, bat, flag, high = cell_sweep()[0]
+    stuck = np.where(time > time[np.argmin(bat)], 5.0, flag)
+    with pytest.raises(MeasureError, match="falls 0"):
+        model.hysteresis_thresholds(time, bat, stuck, high)
+
+
+def test_hysteresis_flag_clears_on_the_way_down():
+    time, bat, flag, high = cell_sweep()[0]
+    pulse = np.where((time < time[np.argmin(bat)]) & (bat > 3.0) & (bat < 3.2), 5.0, 0.0)
+    with pytest.raises(MeasureError, match="on the way down"):
+        model.hysteresis_thresholds(time, bat, pulse, high)
+
+
+def test_hysteresis_reversed_fails():
+    time, bat, flag, high = cell_sweep()[0]
+    with pytest.raises(MeasureError, match="below where it asserts"):
+        model.hysteresis_thresholds(time, bat, flag[::-1], high)
+
+
+def test_hysteresis_sweep_must_turn():
+    time, bat, flag, high = cell_sweep()[0]
+    with pytest.raises(MeasureError, match="does not fall and rise"):
+        model.hysteresis_thresholds(time, time, flag, high)
+
+
+def test_hysteresis_nan_fails():
+    time, bat, flag, high = cell_sweep()[0]
+    broken = flag.copy()
+    broken[5] = math.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        model.hysteresis_thresholds(time, bat, broken, high)
+
+
+def test_precharge_tap_known_answer():
+    values = model.precharge_tap([(0.2, 0.2 * 0.2 + 1e-3), (1.0, 0.2 * 1.0 + 1e-3)])
+    assert values["pre_tap"] == pytest.approx(0.2, rel=1e-9)
+    assert values["pre_offset_v"] == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.2, 0.04)], "at least two"),
+    ([(0.2, 0.04), (0.25, 0.05)], "within 0.1 V"),
+    ([(0.2, 0.2), (1.0, 1.0)], "outside 0 to 1"),
+    ([(0.2, 0.04), (1.0, math.nan)], "not finite"),
+])
+def test_precharge_tap_bad_points(points, message):
+    with pytest.raises(MeasureError, match=message):
+        model.precharge_tap(points)
+
+
+def sense_sweep(vctl, level, width):
+    """ISNS from 0.3 V down to 0 V and back in 0.5 mV steps, TERM on a 5 V edge 0.5 mV wide."""
+    down = np.linspace(0.3, 0.0, 601)
+    sense = np.concatenate([down, down[::-1][1:]])
+    time = np.arange(len(sense)) * 1e-6
+    threshold = np.where(np.arange(len(sense)) < len(down), level, level + width)
+    flag = 5.0 * np.clip((threshold - sense) / 0.5e-3 + 0.5, 0.0, 1.0)
+    return vctl, time, sense, flag, 5.0
+
+
+def test_termination_known_answer():
+    sweeps = [sense_sweep(0.2, 0.1 * 0.2 + 0.5e-3, 1e-3), sense_sweep(1.0, 0.1 * 1.0 + 0.5e-3, 2e-3)]
+    values = model.termination(sweeps)
+    assert values["term_tap"] == pytest.approx(0.1, rel=1e-6)
+    assert values["term_offset_v"] == pytest.approx(0.5e-3, rel=1e-4)
+    assert values["term_hysteresis_v"] == pytest.approx(1.5e-3, rel=1e-6)
+
+
+def test_termination_at_a_fifth_is_read_as_a_fifth():
+    values = model.termination([sense_sweep(0.2, 0.04, 1e-3), sense_sweep(1.0, 0.2, 1e-3)])
+    assert values["term_tap"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_termination_one_level_fails():
+    with pytest.raises(MeasureError, match="at least two"):
+        model.termination([sense_sweep(0.2, 0.02, 1e-3)])
+
+
+def hold_step(off_s, before=1e-3):
+    """HOLD rising at 10 us on 5 V logic, the current falling linearly to zero over off_s."""
+    time = np.linspace(0, 40e-6, 4001)
+    hold = np.where(time < 10e-6, 0.0, 5.0)
+    current = before * np.clip(1.0 - (time - 10e-6) / off_s, 0.0, 1.0)
+    return time, hold, current, 5.0
+
+
+def test_hold_off_time_known_answer():
+    time, hold, current, high = hold_step(2e-6)
+    rise = 10e-6 - 0.5 * (time[1] - time[0])
+    values = model.hold_off_time(time, hold, current, high)
+    assert values["hold_off_s"] == pytest.approx(10e-6 + 0.99 * 2e-6 - rise, rel=1e-3)
+
+
+def test_hold_off_time_scales():
+    short = model.hold_off_time(*hold_step(1e-6))["hold_off_s"]
+    long = model.hold_off_time(*hold_step(4e-6))["hold_off_s"]
+    assert long / short == pytest.approx(4.0, rel=0.02)
+
+
+def test_hold_current_returns_fails():
+    time, hold, current, high = hold_step(2e-6)
+    current = np.where(time > 30e-6, 1e-3, current)
+    with pytest.raises(MeasureError, match="not off by the end"):
+        model.hold_off_time(time, hold, current, high)
+
+
+def test_hold_without_current_fails():
+    time, hold, current, high = hold_step(2e-6, before=0.0)
+    with pytest.raises(MeasureError, match="no charge current"):
+        model.hold_off_time(time, hold, current, high)
+
+
+def test_hold_never_rises_fails():
+    time, hold, current, high = hold_step(2e-6)
+    with pytest.raises(MeasureError, match="no rise"):
+        model.hold_off_time(time, hold * 0.0, current, high)
