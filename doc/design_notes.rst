@@ -524,3 +524,31 @@ Capacitor on the detector node
    lifted GA and GB, and its coupling raised it 0.43 V above VHI (5.93 V on XLNA, stress bench,
    fast). The capacitor was removed; absent is left 88 mV above VIN at release (5.588 V on XLNV),
    which stays open in the pending list.
+
+Charge cycle in the model
+-------------------------
+
+Precharge at the slow corner's cc points
+   The model bench compares the cc current with VREF at 1.5 V, which raises the cv point out of
+   the way but also moves the model's precharge threshold to 3.25 V. At the slow corner the cell
+   of the cc points sits at 2.8 V (3.6 V input less 0.8 V), so the model would charge at a fifth
+   of the current: 0.098 mA instead of 0.499 mA at the 0.5 mA point (the model on the slow-corner
+   parameters of a model bench run). The cc points now keep VREF at 1.2 V where the cell lies
+   below 3.4 V, as the other current benches do. With that change a model bench run at the slow
+   corner met model_0p5ma at -0.092% and model_10ma at -0.0040% (model against the schematic).
+
+Planted model bugs that no longer applied
+   The precharge switch puts VSET in place of VCTL at the current-set input, and HOLD joins the
+   unknown-input test, so five planted model bugs (cv at a fixed reference, cv offset dropped,
+   offset on a clamped cv, R_SET counted twice, unknown range taken as low) no longer matched the
+   model's text and patch refused them. They were made again against the new text with the same
+   bug each, and each still fails its own check.
+
+Cell voltage probed through the precharge hysteresis
+   The charge run first found each step's cell voltage by bisecting V(BAT) over twice the cc
+   current times the cell's 2 ohm on either side. A probe above 2.6 V clears PRE, and the
+   hysteresis then keeps it clear, so with the typical-corner parameters precharge ended at a
+   cell of 2.564 V instead of just below 2.6 V (tests/model/tb_charge.sv, model). The run now
+   first iterates V(BAT) from the last current, which settles at once in precharge and cc and
+   moves the cell only as it charges, and bisects only where that does not settle (cv). The run
+   checks that precharge ends within 20 mV below the threshold.
