@@ -258,6 +258,14 @@ def test_values_in_any_form(point_image, tmp_path):
                                            for line in lines], "soft_fixed_s must lie below the half-current time"),
     ("no_soft_rise", lambda lines: [line.replace("soft_rise_s 14e-6", "soft_rise_s 0") for line in lines],
      "soft_rise_s must be positive"),
+    ("missing_cycle_key", lambda lines: [line for line in lines if not line.startswith("term_tap ")],
+     "missing key term_tap"),
+    ("precharge_order", lambda lines: [line.replace("pre_fall_v 2.5", "pre_fall_v 2.7") for line in lines],
+     "pre_rise_v must lie above pre_fall_v"),
+    ("negative_hold_off", lambda lines: [line.replace("hold_off_s 1.0e-6", "hold_off_s -1.0e-6") for line in lines],
+     "hold_off_s must not be negative"),
+    ("whole_precharge_tap", lambda lines: [line.replace("pre_tap 0.2", "pre_tap 1.0") for line in lines],
+     "pre_tap must lie between 0 and 1"),
     ("empty", lambda lines: [], "81 missing keys"),
 ])
 def test_bad_parameter_file(point_image, tmp_path, name, change, message):
