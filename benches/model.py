@@ -29,6 +29,10 @@ CV_VREF = 1.2
 CV_LEVEL = 0.6
 CV_SPAN = (0.3, 0.9)
 
+# The precharge threshold scales with VREF and lies at 3.25 V with VREF at 1.5 V, so the cc points
+# keep VREF at 1.2 V where the cell sits below 3.4 V (the slow corner), to stay in fast charge.
+PRECHARGE_CLEAR_CELL = 3.4
+
 # nominal set point of the typical figure, VCTL 0.2 V on the low range over 200 kohm
 NOMINAL_VCTL = 0.2
 NOMINAL_RSET = 200e3
@@ -322,6 +326,95 @@ def bisect_falling(function, low, high, target, steps):
     return 0.5 * (low + high)
 
 
+# charge-cycle figures from block runs of chg_mon and of HOLD in chg_link, for the runs to come
+
+def falling_edges(time, value, level):
+    return rising_edges(time, -value, -level)
+
+
+def hysteresis_thresholds(time, sweep, flag, logic_high):
+    """Sweep values at which a flag that is asserted below its threshold asserts and clears,
+    over one sweep down and back up."""
+    require_finite("hysteresis sweep", time, sweep, flag)
+    level = 0.5 * logic_high
+    turn = int(np.argmin(sweep))
+    if not sweep[0] > sweep[turn] < sweep[-1]:
+        raise MeasureError("the sweep does not fall and rise again")
+    if flag[0] >= level:
+        raise MeasureError("the flag is asserted at the start of the sweep")
+    rises, falls = rising_edges(time, flag, level), falling_edges(time, flag, level)
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"the flag rises {len(rises)} and falls {len(falls)} times, not once each")
+    if not rises[0] <= time[turn] <= falls[0]:
+        raise MeasureError("the flag does not assert on the way down and clear on the way up")
+    asserted, cleared = float(np.interp(rises[0], time, sweep)), float(np.interp(falls[0], time, sweep))
+    if cleared < asserted:
+        raise MeasureError(f"the flag clears at {cleared:.4f}, below where it asserts ({asserted:.4f})")
+    return asserted, cleared
+
+
+def cell_thresholds(vref, pre, rch):
+    """Precharge and recharge thresholds from cell sweeps (time, V(BAT), flag, logic high) at vref,
+    referred to VREF = CV_VREF as the model takes them."""
+    if not vref > 0:
+        raise MeasureError(f"VREF must be positive, not {vref:g}")
+    scale = CV_VREF / vref
+    pre_fall, pre_rise = hysteresis_thresholds(*pre)
+    rch_fall, rch_clear = hysteresis_thresholds(*rch)
+    return {"pre_rise_v": scale * pre_rise, "pre_fall_v": scale * pre_fall,
+            "rch_fall_v": scale * rch_fall, "rch_hysteresis_v": scale * (rch_clear - rch_fall)}
+
+
+def tap_fit(points):
+    """Ratio and offset of a tap over VCTL, from (VCTL, tap voltage) at two or more levels."""
+    if len(points) < 2:
+        raise MeasureError("a tap needs at least two VCTL levels")
+    vctl, value = np.array(points, dtype=float).T
+    require_finite("tap", vctl, value)
+    if np.ptp(vctl) < 0.1:
+        raise MeasureError("the VCTL levels of a tap lie within 0.1 V")
+    ratio, offset = np.polyfit(vctl, value, 1)
+    return float(ratio), float(offset)
+
+
+def precharge_tap(points):
+    """VSET against VCTL while PRE is asserted."""
+    ratio, offset = tap_fit(points)
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the precharge tap ratio {ratio:.4f} lies outside 0 to 1")
+    return {"pre_tap": ratio, "pre_offset_v": offset}
+
+
+def termination(sweeps):
+    """Termination tap from ISNS sweeps (VCTL, time, V(ISNS), TERM, logic high) at two or more VCTL."""
+    levels, widths = [], []
+    for vctl, time, sense, flag, logic_high in sweeps:
+        asserted, cleared = hysteresis_thresholds(time, sense, flag, logic_high)
+        levels.append((vctl, asserted))
+        widths.append(cleared - asserted)
+    ratio, offset = tap_fit(levels)
+    if not 0 < ratio < 1:
+        raise MeasureError(f"the termination tap ratio {ratio:.4f} lies outside 0 to 1")
+    return {"term_tap": ratio, "term_offset_v": offset, "term_hysteresis_v": float(np.mean(widths))}
+
+
+def hold_off_time(time, hold, current, logic_high, share=0.01):
+    """HOLD rising through half its swing to the cell current staying below share of its value then."""
+    require_finite("hold step", time, hold, current)
+    rise = crossing(time, hold, 0.5 * logic_high, "rise")
+    before = float(np.interp(rise, time, current))
+    if before <= 0:
+        raise MeasureError(f"no charge current when HOLD rises ({before:g} A)")
+    above = np.nonzero((time >= rise) & (current > share * before))[0]
+    if len(above) == 0:
+        raise MeasureError("the current is already off when HOLD rises")
+    last = above[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the current is not off by the end of the run")
+    off = crossing(time[last:last + 2], current[last:last + 2], share * before, "fall")
+    return {"hold_off_s": off - rise}
+
+
 # parameter file
 
 PARAMETERS = [
@@ -336,6 +429,14 @@ PARAMETERS = [
   + [f"off_iin_a_{index}" for index in range(len(OFF_LEVELS))]
 
 
+# charge cycle at the design's nominal thresholds, until chg_mon and HOLD in chg_link have block runs
+CYCLE_NOMINAL = {
+    "pre_tap": 0.2, "pre_offset_v": 0.0, "pre_rise_v": 2.6, "pre_fall_v": 2.5,
+    "rch_fall_v": 4.10, "rch_hysteresis_v": 0.02,
+    "term_tap": 0.1, "term_offset_v": 0.0, "term_hysteresis_v": 1e-3, "hold_off_s": 1e-6,
+}
+
+
 def write_parameters(path, values, corner):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
@@ -346,6 +447,9 @@ def write_parameters(path, values, corner):
             if not math.isfinite(values[name]):
                 raise BenchError(f"{name} is {values[name]}")
             handle.write(f"{name} {values[name]:.9e}\n")
+        handle.write("# charge cycle: nominal design values until the block runs of chg_mon and chg_link provide them\n")
+        for name, value in CYCLE_NOMINAL.items():
+            handle.write(f"{name} {value:.9e}\n")
 
 
 # the model in Icarus
@@ -393,11 +497,16 @@ def offset_at(values, vctl):
     return values["iset_offset_low_v"] + share * (values["iset_offset_high_v"] - values["iset_offset_low_v"])
 
 
+def cc_vref(cell):
+    """VREF of the cc points: raised where the cell lies above the raised precharge threshold."""
+    return VREF_CC if cell > PRECHARGE_CLEAR_CELL else CV_VREF
+
+
 def soft_run(folder, name, settings, current, range_level, ratio, rset, stop):
     vctl = current * rset / ratio
     text = deck("model_soft.sp", dict(
         settings, current_ma=f"{1e3 * current:g}", range_level=range_level * settings["vdd18"],
-        vctl=f"{vctl:.9g}", vref=VREF_CC, cell=settings["cc_bat"], start=SOFT_START,
+        vctl=f"{vctl:.9g}", vref=settings["vref_cc"], cell=settings["cc_bat"], start=SOFT_START,
         start_edge=SOFT_START + 2e-9, stop=f"{stop:.6g}", table=f"{name}.dat"))
     run_deck(folder, name, text, [])
     table = read_table(os.path.join(folder, f"{name}.dat"))
@@ -414,7 +523,7 @@ def soft_stop(first_half, drive):
 def characterise(folder, header, netlist, vdd, vdd18):
     settings = {
         "header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "vdd18": vdd18,
-        "cc_bat": vdd - HEADROOM, "vref_cc": VREF_CC, "cv_vref": CV_VREF, "cv_level": CV_LEVEL,
+        "cc_bat": vdd - HEADROOM, "vref_cc": cc_vref(vdd - HEADROOM), "cv_vref": CV_VREF, "cv_level": CV_LEVEL,
         "nominal_vctl": NOMINAL_VCTL, "ron_bat": vdd - 0.1,
         "gate_start": vdd - 1.5, "gate_low": vdd - 2.5, "gate_high": vdd - 0.6,
         "low_current": POINTS["low"][0], "low_ratio": POINTS["low"][2],
@@ -560,7 +669,7 @@ def compare(folder, settings, values, image, parameters, first_half):
         vctl, times = soft_run(folder, name, settings, current, range_level, ratio, rset,
                                soft_stop(first_half, drive))
         model_current, model_half = run_model(image, parameters, {
-            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": VREF_CC,
+            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": settings["vref_cc"],
             "vdd18": settings["vdd18"], "range": range_level}, log, names=("ibat_a", "half_time_s"))
         error = relative_error_pct(model_half, times["half_s"])
         errors.append(error)

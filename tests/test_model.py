@@ -258,7 +258,15 @@ def test_values_in_any_form(point_image, tmp_path):
                                            for line in lines], "soft_fixed_s must lie below the half-current time"),
     ("no_soft_rise", lambda lines: [line.replace("soft_rise_s 14e-6", "soft_rise_s 0") for line in lines],
      "soft_rise_s must be positive"),
-    ("empty", lambda lines: [], "71 missing keys"),
+    ("missing_cycle_key", lambda lines: [line for line in lines if not line.startswith("term_tap ")],
+     "missing key term_tap"),
+    ("precharge_order", lambda lines: [line.replace("pre_fall_v 2.5", "pre_fall_v 2.7") for line in lines],
+     "pre_rise_v must lie above pre_fall_v"),
+    ("negative_hold_off", lambda lines: [line.replace("hold_off_s 1.0e-6", "hold_off_s -1.0e-6") for line in lines],
+     "hold_off_s must not be negative"),
+    ("whole_precharge_tap", lambda lines: [line.replace("pre_tap 0.2", "pre_tap 1.0") for line in lines],
+     "pre_tap must lie between 0 and 1"),
+    ("empty", lambda lines: [], "81 missing keys"),
 ])
 def test_bad_parameter_file(point_image, tmp_path, name, change, message):
     variant = write_variant(tmp_path, name + ".txt", change)
@@ -301,15 +309,23 @@ def test_charge(charge_image, params, capsys):
     wall = time.monotonic() - start
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
     with capsys.disabled():
-        print(f"\nmodel charge ({stem(params)}): wall {wall:.1f} s, cc {figures.get('cc_time_s')} s, "
-              f"total {figures.get('total_time_s')} s, charge {figures.get('charge_mah')} mAh "
-              f"({figures.get('charge_pct')} %)")
+        print(f"\nmodel charge ({stem(params)}): wall {wall:.1f} s, precharge {figures.get('precharge_time_s')} s, "
+              f"cc {figures.get('cc_time_s')} s, total {figures.get('total_time_s')} s, "
+              f"charge {figures.get('charge_mah')} mAh ({figures.get('charge_pct')} %)")
     assert code == 0, output
     with open(csv) as handle:
         rows = [line.strip().split(",") for line in handle]
-    assert rows[0] == ["time_s", "vbat_v", "ibat_a", "soc"]
+    assert rows[0] == ["time_s", "vbat_v", "ibat_a", "soc", "pre"]
     assert float(rows[-1][0]) == pytest.approx(float(figures["total_time_s"]))
     assert float(rows[-1][2]) < 0.4e-3
+
+    # precharge from the 2.0 V cell, at a fifth of the cc current, until the 2.6 V threshold
+    assert rows[1][4] == "1" and float(rows[1][1]) == pytest.approx(2.0, abs=0.01)
+    precharge = [row for row in rows[1:] if row[4] == "1"]
+    assert len(precharge) == float(figures["precharge_time_s"]) > 10
+    assert all(float(row[2]) == pytest.approx(0.2 * float(figures["cc_current_a"]), rel=0.02) for row in precharge)
+    assert float(precharge[-1][1]) < 2.6 < float(rows[len(precharge) + 1][1])
+    assert all(row[4] == "0" for row in rows[len(precharge) + 1:])
 
 
 # planted bugs
