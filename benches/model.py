@@ -22,9 +22,12 @@ SOURCES = ["model/chg_model.sv", "benches/model_point.sv"]
 POINTS = {"low": (0.5e-3, 0, 500), "high": (10e-3, 1, 2000)}
 FIGURES = {"low": "0p5ma", "high": "10ma"}
 
-# the copy rows' conditions: 0.8 V headroom at the pins, cv point raised to 5.25 V
+# The copy rows' conditions: 0.8 V headroom at the pins, cv point raised to 5.25 V. A cell below
+# 3.4 V keeps VREF at 1.2 V, because the precharge threshold scales with VREF (3.25 V at 1.5 V).
 HEADROOM = 0.8
 VREF_CC = 1.5
+VREF_LOW_CELL = 1.2
+PRECHARGE_SAFE_CELL = 3.4
 CV_VREF = 1.2
 CV_LEVEL = 0.6
 CV_SPAN = (0.3, 0.9)
@@ -393,11 +396,16 @@ def offset_at(values, vctl):
     return values["iset_offset_low_v"] + share * (values["iset_offset_high_v"] - values["iset_offset_low_v"])
 
 
+def cc_reference(cell):
+    """VREF of the current runs: raised out of the way of the cv point unless the cell is low."""
+    return VREF_LOW_CELL if cell < PRECHARGE_SAFE_CELL else VREF_CC
+
+
 def soft_run(folder, name, settings, current, range_level, ratio, rset, stop):
     vctl = current * rset / ratio
     text = deck("model_soft.sp", dict(
         settings, current_ma=f"{1e3 * current:g}", range_level=range_level * settings["vdd18"],
-        vctl=f"{vctl:.9g}", vref=VREF_CC, cell=settings["cc_bat"], start=SOFT_START,
+        vctl=f"{vctl:.9g}", vref=settings["vref_cc"], cell=settings["cc_bat"], start=SOFT_START,
         start_edge=SOFT_START + 2e-9, stop=f"{stop:.6g}", table=f"{name}.dat"))
     run_deck(folder, name, text, [])
     table = read_table(os.path.join(folder, f"{name}.dat"))
@@ -414,7 +422,8 @@ def soft_stop(first_half, drive):
 def characterise(folder, header, netlist, vdd, vdd18):
     settings = {
         "header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "vdd18": vdd18,
-        "cc_bat": vdd - HEADROOM, "vref_cc": VREF_CC, "cv_vref": CV_VREF, "cv_level": CV_LEVEL,
+        "cc_bat": vdd - HEADROOM, "vref_cc": cc_reference(vdd - HEADROOM), "cv_vref": CV_VREF,
+        "cv_level": CV_LEVEL,
         "nominal_vctl": NOMINAL_VCTL, "ron_bat": vdd - 0.1,
         "gate_start": vdd - 1.5, "gate_low": vdd - 2.5, "gate_high": vdd - 0.6,
         "low_current": POINTS["low"][0], "low_ratio": POINTS["low"][2],
@@ -560,7 +569,7 @@ def compare(folder, settings, values, image, parameters, first_half):
         vctl, times = soft_run(folder, name, settings, current, range_level, ratio, rset,
                                soft_stop(first_half, drive))
         model_current, model_half = run_model(image, parameters, {
-            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": VREF_CC,
+            "vin": settings["vdd"], "bat": settings["cc_bat"], "vctl": vctl, "vref": settings["vref_cc"],
             "vdd18": settings["vdd18"], "range": range_level}, log, names=("ibat_a", "half_time_s"))
         error = relative_error_pct(model_half, times["half_s"])
         errors.append(error)
