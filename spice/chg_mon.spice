@@ -71,7 +71,7 @@ XRCHO2 rchsecond EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad
 * termination, first stage high while isns lies below a tenth of vctl
 XTERMT termcommon pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XTERMP1 termmirror tenth termcommon VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 m=8 mult=8 ad=10 as=10 pd=41 ps=41 $ 3200 um2 a side for an offset sigma near 0.3 mV
-XTERMP2 termfirst ISNS termcommon VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 m=8 mult=8 ad=10 as=10 pd=41 ps=41
+XTERMP2 termfirst ISNS termcommon VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 m=8 mult=8 ad=10 as=10 pd=41 ps=41 $ body on vin, which lifts the source clear of the load's gate with the input near 0 V
 XTERMN3A termmirror termmirror termn3s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=4 mult=4 ad=1 as=1 pd=5 ps=5 $ five 8/20 in series, 800 um2 at a low gm
 XTERMN3B termn3s1 termmirror termn3s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=4 mult=4 ad=1 as=1 pd=5 ps=5
 XTERMN3C termn3s2 termmirror termn3s3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=4 mult=4 ad=1 as=1 pd=5 ps=5
@@ -87,7 +87,7 @@ XTERMP5 termsecond pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=1 mult=1
 XTERMI1 TERM termsecond VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XTERMI2 TERM termsecond GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XTERMH1 termmirror TERM termhyst GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XTERMH2A termhyst IBMON termh2s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 2 % of the tail, about 1.5 mV of hysteresis
+XTERMH2A termhyst IBMON termh2s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 2 % of the tail, about 2 mV of hysteresis
 XTERMH2B termh2s1 IBMON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XTERMO1 termfirst enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XTERMO2 termsecond EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
