@@ -70,9 +70,8 @@ foreach case 0 1
 end
 
 * Thresholds come from slow ramps of the cell in a transient, because a dc sweep restarts
-* a hard point from gmin stepping and loses the comparator's state. Each ramp rises over
-* 200 us and falls over 200 us, so the comparators, whose first stages run at 0.5 uA, lag by
-* well under a millivolt at the cell.
+* a hard point from gmin stepping and loses the comparator's state. The ramps are slow enough
+* that the comparators, whose first stages run at 0.5 uA, lag by a few millivolts at most.
 save v(bat) v(vin) v(vctl) v(xtop.isns) v(cellnode) v(cellsrc) i(VBATT) v(xtop.xmon.preb) v(xtop.rch) v(xtop.term) v(xtop.vpret) v(xtop.vrcht) v(xtop.xmon.tenth) v(vref)
 
 * precharge threshold, low range, the cell ramped from 2.35 V to 2.80 V and back
@@ -88,14 +87,15 @@ let ramp = v(cellnode) - v(cellsrc)
 let vtap = v(xtop.vpret) - v(vref)
 wrdata mon_pre.dat vbat pre input ramp vtap
 
-* recharge threshold, the cell ramped from 4.18 V down to 4.03 V and back, with the input raised
-* to 4.5 V where the corner's input lies below it, so that the cell stays under the input
+* recharge threshold, the cell ramped from 4.16 V down to 4.04 V and back over 400 us each way,
+* with the input raised to 4.5 V where the corner's input lies below it, so that the cell stays
+* under the input
 if $nominal < 4.5
   alter VVIN dc = 4.5
 end
-alter VBATT dc = 4.18
-alter @VRAMP[pwl] = [ 0 0 20u 0 220u -0.15 230u -0.15 430u 0 ]
-tran 0.5u 430u 0 1u
+alter VBATT dc = 4.16
+alter @VRAMP[pwl] = [ 0 0 20u 0 420u -0.12 430u -0.12 830u 0 ]
+tran 1u 830u 0 2u
 let vbat = v(bat)
 let rch = v(xtop.rch)
 let input = v(vin)

@@ -442,7 +442,20 @@ Hysteresis larger than designed
    the cell against 100 mV, because the 6/6 pair at 0.5 uA a side is not in weak inversion and
    so needs more input to steer the current. The sink is now 0.2 uA, which gives 94 mV (tt), 78
    mV (slow) and 126 mV (fast). The recharge sink went from 9 % to 1.7 % of the tail for the
-   same reason, and its hysteresis from 35 mV to 17 mV (tt).
+   same reason, and its hysteresis from 35 mV to 17 mV (tt). With the larger recharge pair below,
+   1.7 % gave 11 mV, and the sink is now 3 % of the tail.
+
+Recharge threshold at the edge of its row
+   Over 30 samples at tt the recharge threshold read 4.0726 V at 3 sigma against 4.07 V, with a
+   mean 4.6 mV low and a sigma of 7.6 mV. About half of the spread came from the 150 um2 pair,
+   whose offset counts 3.4 times at the cell, and the mean from the comparator's lag on a ramp of
+   0.75 mV/us. The pair is now 600 um2 a side (two 20/15 devices), and the ramp runs from 4.16 V
+   to 4.04 V over 400 us each way (0.3 mV/us).
+
+Current loop margin with the termination pair on ISNS
+   The 3200 um2 gate of the termination pair sits on ISNS beside R_SET, which adds a pole to the
+   current loop. Its phase margin fell from 64.4 to 60.6 degrees at tt (stability bench, schematic
+   core), and reads 60.8 degrees at slow and 62.1 degrees at fast, so the row keeps its margin.
 
 Comparator lag in the ramps
    With a second stage of the load's size (80 um2 of gate, 800 um2 for termination) on the

@@ -51,8 +51,8 @@ XPREO2 presecond EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad
 
 * recharge, first stage high while vrcht lies below vref
 XRCHT rchcommon pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XRCHP1 rchmirror VREF rchcommon rchcommon sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12.5 m=1 mult=1 ad=6 as=6 pd=25 ps=25 $ 150 um2, the offset counts 3.4 times at the cell
-XRCHP2 rchfirst VRCHT rchcommon rchcommon sky130_fd_pr__pfet_g5v0d10v5 w=12 l=12.5 m=1 mult=1 ad=6 as=6 pd=25 ps=25
+XRCHP1 rchmirror VREF rchcommon rchcommon sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 m=2 mult=2 ad=10 as=10 pd=41 ps=41 $ 600 um2 a side, because the offset counts 3.4 times at the cell
+XRCHP2 rchfirst VRCHT rchcommon rchcommon sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 m=2 mult=2 ad=10 as=10 pd=41 ps=41
 XRCHN3A rchmirror rchmirror rchn3s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XRCHN3B rchn3s1 rchmirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XRCHN4A rchfirst rchmirror rchn4s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=1 mult=1 ad=1 as=1 pd=5 ps=5
@@ -62,9 +62,8 @@ XRCHP5 rchsecond pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=1 mult=1 a
 XRCHI1 RCH rchsecond VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XRCHI2 RCH rchsecond GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XRCHH1 rchmirror RCH rchhyst GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XRCHH2A rchhyst IBMON rchh2s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 1.7 % of the tail, about 6 mV at the tap (20 mV at the cell)
-XRCHH2B rchh2s1 IBMON rchh2s2 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XRCHH2C rchh2s2 IBMON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=16 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRCHH2A rchhyst IBMON rchh2s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=14 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 $ 3 % of the tail, about 6 mV at the tap (20 mV at the cell)
+XRCHH2B rchh2s1 IBMON GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=14 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
 XRCHO1 rchfirst enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XRCHO2 rchsecond EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 
