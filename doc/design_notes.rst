@@ -430,6 +430,16 @@ Sizing of the termination pair
    hysteresis is a 21 nA sink (two 0.42/20 in series) on the mirror side while TERM is asserted,
    about 2 mV at the input, so TERM is released about 10 % above the termination current.
 
+Figures of the first cut
+   The mon bench (whole charger, extracted chg_core, schematic rest) reads, at 3 sigma over 30
+   samples at tt and over 10 samples at slow and fast: precharge current -10.4 to 10.8 % (low
+   range) and -4.3 to 4.2 % (high range), precharge threshold 2.594 to 2.623 V, termination
+   current -16.8 to 5.1 % (low range) and -8.3 to 2.6 % (high range), recharge threshold 4.080 to
+   4.115 V. With the cell at 0 V and 1.5 V the current is at most 23.2 % of the set current, and
+   VHI lies within 3 mV of VIN. The termination figure's sigma is 3.2 % of the termination current
+   on the low range at tt, which is the pair's offset together with the copy error at 0.1 uA of
+   sense current.
+
 Thresholds lost in dc sweeps
    A dc sweep of the cell through the precharge band read 2.59 V in both directions, with no
    hysteresis. The whole charger needs gmin stepping at many points of a sweep, which starts the
