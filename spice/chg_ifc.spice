@@ -7,38 +7,44 @@
 XRCK VG1 vgs GND sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm, hides the squarer's gate from VG1
 XCKP clkb vgs VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XCKN clkb vgs GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCCK clkb GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, holds the edge that the VIN-domain input couples in below the 1.8 V rating
 XCOP CLK18 clkb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XCON CLK18 clkb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
 * reset while EN or VDDOK is low
-XRP1 resetb EN VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XRP2 resetb VDDOK VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XRN1 resetb EN rstack GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=1 mult=1 ad=0.42 as=0.42 pd=2.84 ps=2.84
-XRN2 rstack VDDOK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 m=1 mult=1 ad=0.42 as=0.42 pd=2.84 ps=2.84
+XRP1 resetb EN VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRP2 resetb VDDOK VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRN1 resetb EN rstack GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRN2 rstack VDDOK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCRS resetb GND sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1 $ 55 fF, the reset needs no speed
 XROP RESETN18 resetb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XRON RESETN18 resetb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
 * precharge flag
 XPP preb PRE VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XPN preb PRE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCPR preb GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 XPOP PRE18 preb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPON PRE18 preb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
 * termination flag
 XTMP termb TERM VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XTMN termb TERM GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCTM termb GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 XTMOP TERM18 termb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XTMON TERM18 termb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
 * recharge flag
 XHP rchb RCH VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XHN rchb RCH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCRC rchb GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 XHOP RCH18 rchb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XHON RCH18 rchb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 
 * input regulation flag
 XDP dpmb DPMACT VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 XDN dpmb DPMACT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XCDP dpmb GND sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
 XDOP DPM18 dpmb VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1 mult=1 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XDON DPM18 dpmb GND GND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1 ad=0.18 as=0.18 pd=1.84 ps=1.84
 

@@ -54,12 +54,16 @@ XEP EN ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 p
 XEN EN ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 
 * charge enable, EN and not HOLD
-XCP1 chgp ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=1 mult=1 ad=4 as=4 pd=17 ps=17
-XCP2 CHG HOLD chgp VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=1 mult=1 ad=4 as=4 pd=17 ps=17
-XCN1 CHG ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XCN2 CHG HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XBP CHGB CHG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
-XBN CHGB CHG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+* CHGB falls before CHG rises, as ENB does before EN, so the chg_iset clamp lets go of the driver
+* before its first stage starts.
+XHP holdb HOLD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XHN holdb HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 m=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2
+XCP1 CHGB EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XCP2 CHGB holdb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XCN1 CHGB EN chgn GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XCN2 chgn holdb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XBP CHG CHGB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
+XBN CHG CHGB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 $ weak, a fast fall pulled the range select node below GND
 
 * gate pull-ups
 XPA GA CHG VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
