@@ -589,7 +589,9 @@ Sense node below GND at the second burst
 
 Hold bench
    The hold bench charges at 10 mA on the high range with the link running and raises HOLD18
-   through a kit buffer from 70 to 100 us. At the typical corner the cell current falls below
-   1 uA within 0.28 us and holds at -1.50 uA, the cv divider's draw. After HOLD18 falls the
-   current rises through the soft start and reaches half its value 33.6 us later, and 80 us after
-   the hold it lies within 0.0002% of its value before (schematic, core extraction).
+   through a kit buffer from 70 to 100 us. The cell current falls below 1 uA within 0.28 us at
+   the typical corner and 0.37 us at the slow corner, and holds at the cv divider's draw (-1.50
+   and -0.92 uA). After HOLD18 falls the current rises through the soft start and reaches half
+   its value 33.6 us (typical) and 49.5 us (slow) later. 80 us after the hold it lies 0.0001%
+   (typical) and -0.85% (slow) from its value before (schematic, core extraction). The fast
+   corner ran on the netlist before the last chg_link and chg_ifc changes.
