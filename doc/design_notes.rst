@@ -593,5 +593,5 @@ Hold bench
    the typical corner and 0.37 us at the slow corner, and holds at the cv divider's draw (-1.50
    and -0.92 uA). After HOLD18 falls the current rises through the soft start and reaches half
    its value 33.6 us (typical) and 49.5 us (slow) later. 80 us after the hold it lies 0.0001%
-   (typical) and -0.85% (slow) from its value before (schematic, core extraction). The fast
-   corner ran on the netlist before the last chg_link and chg_ifc changes.
+   (typical) and -0.85% (slow) from its value before (schematic, core extraction). At the fast
+   corner the figures are 0.28 us, -1.84 uA, 26.6 us and -0.0004%.
