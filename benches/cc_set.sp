@@ -8,8 +8,11 @@ RRANGE rangesrc range 1k
 VCTL ctlsrc 0 0.2
 RCTL ctlsrc vctl 10k
 
-* reference raised to 1.5 V puts the cv point at 5.25 V, so the current loop sets the current
-VREF refsrc 0 1.5
+* The reference is raised to 1.5 V, which puts the cv point at 5.25 V, so the current loop sets
+* the current. Where the cell sits below 3.4 V (the slow corner) it stays at 1.2 V, because the
+* precharge threshold scales with it and lies at 3.25 V at 1.5 V. The 4.2 V cv point there
+* already lies above the input.
+VREF refsrc 0 {vdd-0.8 < 3.4 ? 1.2 : 1.5}
 RREF refsrc vref 10k
 RG1 vg1 0 1k
 
@@ -26,6 +29,12 @@ set num_threads=1
 
 * R_SET is read back from the run as V(ISNS) over its own current
 op
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted on the low range, so the run is in precharge"
+  quit 1
+end
 let rset = v(xtop.isns)/@r.xtop.xiset.xrset.rbody[i]
 let low_error = 100*(i(VBATT)/(500*v(vctl)/rset) - 1)
 let low_ma = 1e3*i(VBATT)
@@ -39,6 +48,12 @@ echo "rset_kohm = $&low_rset"
 let logic = v(vdd18)
 alter VRANGE dc = $&logic
 op
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted on the high range, so the run is in precharge"
+  quit 1
+end
 let rset = v(xtop.isns)/@r.xtop.xiset.xrset.rbody[i]
 let high_error = 100*(i(VBATT)/(2000*v(vctl)/rset) - 1)
 let high_ma = 1e3*i(VBATT)

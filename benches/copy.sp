@@ -8,8 +8,11 @@ RRANGE rangesrc range 1k
 VCTL ctlsrc 0 0.4
 RCTL ctlsrc vctl 10k
 
-* reference raised to 1.5 V puts the cv point at 5.25 V, so the current loop sets the current
-VREF refsrc 0 1.5
+* The reference is raised to 1.5 V, which puts the cv point at 5.25 V, so the current loop sets
+* the current. Where the cell sits below 3.4 V (the slow corner) it stays at 1.2 V, because the
+* precharge threshold scales with it and lies at 3.25 V at 1.5 V. The 4.2 V cv point there
+* already lies above the input.
+VREF refsrc 0 {vdd-0.8 < 3.4 ? 1.2 : 1.5}
 RREF refsrc vref 10k
 RG1 vg1 0 1k
 
@@ -53,6 +56,12 @@ foreach case 0 1
     alter VBATT dc = $&found
   end
   op
+  let pre = v(vin) - v(xtop.xmon.preb)
+  echo "pre_v = $&pre"
+  if pre > 0.5*v(vin)
+    echo "error: PRE is asserted, so the run is in precharge"
+    quit 1
+  end
   let error = 100*(i(VBATT)/(cratio[$case]*@r.xtop.xiset.xrset.rbody[i]) - 1)
   let margin = v(xtop.vcvl) - v(vctl)
   let ran = 1e3*i(VBATT)

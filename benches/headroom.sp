@@ -7,7 +7,11 @@ VRANGE rangesrc 0 {vdd18}
 RRANGE rangesrc range 1k
 VCTL ctlsrc 0 1.0
 RCTL ctlsrc vctl 10k
-VREF refsrc 0 1.5
+* The reference is raised to 1.5 V, which puts the cv point at 5.25 V, so the current loop sets
+* the current. Where the cell sits below 3.4 V (the slow corner) it stays at 1.2 V, because the
+* precharge threshold scales with it and lies at 3.25 V at 1.5 V. The 4.2 V cv point there
+* already lies above the input.
+VREF refsrc 0 {vdd-0.5 < 3.4 ? 1.2 : 1.5}
 RREF refsrc vref 10k
 RG1 vg1 0 1k
 
@@ -37,6 +41,12 @@ repeat 3
   alter VBATT dc = $&found
 end
 op
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted in the wide case, so the run is in precharge"
+  quit 1
+end
 let found = i(VBATT)
 set wide = $&found
 let found = v(vin) - v(bat)
@@ -47,6 +57,12 @@ repeat 3
   let found = v(vin) - 0.3 - i(VBATT)*1
   alter VBATT dc = $&found
   op
+end
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_narrow_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted in the narrow case, so the run is in precharge"
+  quit 1
 end
 let droop = 100*(i(VBATT)/$wide - 1)
 let wide_ma = 1e3*$wide

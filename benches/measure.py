@@ -406,9 +406,51 @@ def range_loss(folder):
             "vddok_fall_us": 1e6 * (fall - drop), "vddok_on_v": float(np.interp(rise, time, supply))}
 
 
+def switch_points(folder, name, sweep_name, signal_name, first, second):
+    """Sweep values at which a comparator output, swinging 0 to the input, switches on the way out
+    and on the way back of a ramp (column 'ramp', rising from 0 to its peak and back to 0);
+    it must switch exactly once on each way."""
+    table = read_table(os.path.join(folder, name))
+    sweep = column(table, sweep_name)
+    signal = column(table, signal_name)
+    ramp = column(table, "ramp")
+    level = 0.5 * float(np.min(column(table, "input")))
+    peak = int(np.argmax(ramp))
+    if ramp[peak] <= 0 or ramp[0] > 0.05 * ramp[peak] or ramp[-1] > 0.05 * ramp[peak]:
+        raise MeasureError(f"{name}: the ramp does not rise from 0 and return")
+    points = []
+    for part, direction, way in ((slice(0, peak + 1), first, "out"), (slice(peak, None), second, "back")):
+        above = signal[part] > level
+        changes = int(np.count_nonzero(above[1:] != above[:-1]))
+        if changes != 1:
+            raise MeasureError(f"{name}: {signal_name} switches {changes} times on the way {way}, not once")
+        points.append(float(crossing(sweep[part], signal[part], level, direction)))
+    return points
+
+
+def mon(folder):
+    """Precharge and recharge thresholds of the cell, and the cell current at which TERM asserts."""
+    figures = {}
+    rise, fall = switch_points(folder, "mon_pre.dat", "vbat", "pre", "fall", "rise")
+    figures.update(precharge_rise_v=rise, precharge_fall_v=fall, precharge_hysteresis_mv=1e3 * (rise - fall))
+    fall, rise = switch_points(folder, "mon_rch.dat", "vbat", "rch", "rise", "fall")
+    figures.update(recharge_fall_v=fall, recharge_rise_v=rise, recharge_hysteresis_mv=1e3 * (rise - fall))
+    for case in ("low", "high"):
+        name = f"mon_term_{case}.dat"
+        setting = column(read_table(os.path.join(folder, name)), "iset")
+        if np.ptp(setting) > 1e-6 * abs(float(setting[0])) or float(setting[0]) <= 0:
+            raise MeasureError(f"{name}: the set current is not a steady positive value")
+        tenth = 0.1 * float(setting[0])
+        asserted, released = switch_points(folder, name, "ibat", "term", "rise", "fall")
+        figures[f"term_{case}_error_pct"] = 100 * (asserted / tenth - 1)
+        figures[f"term_{case}_ua"] = 1e6 * asserted
+        figures[f"term_{case}_release_pct"] = 100 * (released / tenth - 1)
+    return figures
+
+
 BENCHES = {"charge": charge, "stability": stability, "link": link, "startup": startup, "cv": cv,
            "reverse": reverse, "well": well,
-           "full_enable": full_enable, "drain_sweep": drain_sweep, "range": range_loss}
+           "full_enable": full_enable, "drain_sweep": drain_sweep, "range": range_loss, "mon": mon}
 
 
 def main(argv=None):

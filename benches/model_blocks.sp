@@ -15,7 +15,8 @@ VEN en 0 {vdd}
 VENB enb 0 0
 
 * bias, loaded by the current-set and cv amplifiers and the low-range core
-XBIAS vin_bias en ibeq ibcc ibcv vleak 0 chg_bias
+XBIAS vin_bias en ibeq ibcc ibcv ibmon vleak 0 chg_bias
+XLMON ibmon ibmon 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 
 * current-set amplifier closed through a device of the sense unit's size
 VCTL vctl 0 {nominal_vctl}
@@ -26,7 +27,7 @@ XFIX isns ga vin_fix vin_fix sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=7 m=1 mult=1 a
 * cv amplifier on a battery source
 VCVBAT cvbat 0 {cc_bat}
 VCVREF cvref 0 {vref_cc}
-XCV vin_cv cvbat cvref cvout ibcv en 0 chg_cv
+XCV vin_cv cvbat cvref cvout cvpret cvrcht ibcv en 0 chg_cv
 
 * cores with driven gates and sense node, GB at VHI for the low range and on GA for the high one
 VGAL gal 0 {gate_start}
@@ -39,10 +40,11 @@ VGBL gbl 0 {vdd}
 XCOREL vin_core batl vhi_core gal gbl snsl ibeq 0 chg_core
 VACOREHV vin vin_coreh 0
 VACOREHH vin vhi_coreh 0
-XBIASH vin en ibeqh ibcch ibcvh vleakh 0 chg_bias
+XBIASH vin en ibeqh ibcch ibcvh ibmonh vleakh 0 chg_bias
 XCOREH vin_coreh bath vhi_coreh gah gah snsh ibeqh 0 chg_core
 XLCC ibcch ibcch 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLCV ibcvh ibcvh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XLMONH ibmonh ibmonh 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 
 .control
 set num_threads=1

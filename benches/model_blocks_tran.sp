@@ -9,11 +9,12 @@ VABIAS vin vin_bias 0
 VG1 g1src 0 PULSE(0 {vdd} 5u 2n 2n 34.87n 73.75n 68)
 RG1 g1src vg1 1k
 VREV rev 0 0
-XBIAS vin_bias en ibeq ibcc ibcv vleak 0 chg_bias
+XBIAS vin_bias en ibeq ibcc ibcv ibmon vleak 0 chg_bias
 XLINK vin_link vin_link vg1 vleak rev en enb ga gb 0 chg_link
 XLEQ ibeq ibeq 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLCC ibcc ibcc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLCV ibcv ibcv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XLMON ibmon ibmon 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 CGA ga 0 36p
 CGB gb 0 109p
 
@@ -31,10 +32,11 @@ RRANGE r18 rrange 1k
 VREN ren 0 PWL(0 0 0.5u 0 1u {vdd})
 VRHI rhi 0 {vdd}
 VRGA rga 0 1.0
-XBIASR rhi ren rbeq rbcc rbcv rleak 0 chg_bias
+XBIASR rhi ren rbeq rbcc rbcv rbmon rleak 0 chg_bias
 XLREQ rbeq rbeq 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLRCC rbcc rbcc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLRCV rbcv rbcv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XLRMON rbmon rbmon 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XRANGE rhi r18 rrange ren rleak rvddok rga rgb rhi 0 chg_range
 CRGB rgb 0 1p
 

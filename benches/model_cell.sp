@@ -24,6 +24,12 @@ set num_threads=1
 
 * full cell
 op
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted with the full cell, so the run is in precharge"
+  quit 1
+end
 let found = i(VBATT)
 echo "full_ibat_a = $&found"
 let found = v(bat)
@@ -63,6 +69,12 @@ repeat {bisections}
   else
     set highest = $middle
   end
+end
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted in the taper, so the run is in precharge"
+  quit 1
 end
 let found = i(VBATT)
 echo "taper_ibat_a = $&found"

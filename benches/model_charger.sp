@@ -28,6 +28,12 @@ repeat 3
   alter VBATT dc = $&found
   op
 end
+let pre = v(vin) - v(xtop.xmon.preb)
+echo "pre_v = $&pre"
+if pre > 0.5*v(vin)
+  echo "error: PRE is asserted, so the run is in precharge"
+  quit 1
+end
 let found = i(VBATT)
 echo "ibat_a = $&found"
 let found = v(vin)

@@ -14,10 +14,11 @@ XCORE offin offcell offhi offhi offhi 0 0 0 chg_core
 XWELL offin offcell offwell offrev 0 chg_well
 CWELL offwell 0 20p
 XLINK offin offhi 0 offin 0 offen offenb offhi offhi 0 chg_link
-XBIAS offin 0 0 0 0 offleak 0 chg_bias
+XBIAS offin 0 0 0 0 0 offleak 0 chg_bias
 XRANGE offin offd18 0 0 offin offvddok offhi offhi offhi 0 chg_range
 XISET offin offhi 0 0 0 offhi 0 0 offin 0 chg_iset
-XCV offin offcell 0 offcvl 0 0 0 chg_cv
+XCV offin offcell 0 offcvl offpret offrcht 0 0 0 chg_cv
+XMON offin 0 offset 0 offpret offrcht 0 0 0 offpre offterm offrch 0 chg_mon
 
 .save v(offin) i(VOFFIN) i(VOFFHI) i(VOFFCELL)
 .control

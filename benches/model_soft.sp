@@ -20,10 +20,19 @@ XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
 * driven so, which saves the 13.56 MHz steps of a run with pulses.
 VHOLD xtop.xlink.vb 0 PWL(0 {vdd} {start} {vdd} {start_edge} 0)
 
-.save i(VBATT) v(xtop.en)
+.save i(VBATT) v(xtop.en) v(vin) v(xtop.xmon.preb)
 .control
 set num_threads=1
 tran 20n {stop} 0 100n
+let pre = v(vin) - v(xtop.xmon.preb)
+let final = pre[length(pre) - 1]
+let input = v(vin)
+let limit = 0.5*input[length(input) - 1]
+echo "pre_v = $&final"
+if final > limit
+  echo "error: PRE is asserted at the end of the soft start, so the run is in precharge"
+  quit 1
+end
 let time_s = time
 let ibat_a = i(VBATT)
 let en_v = v(xtop.en)

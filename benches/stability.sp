@@ -5,12 +5,13 @@ loop gain of the current, cv and drain-equalising loops
 * (load_cc), the cascode gate (load_eq) and the cv output (load_cv) from their drivers
 XWELL vin bat vhi rev 0 chg_well
 XLINK vin vhi vg1 vleak rev en enb load_cc gb 0 chg_link
-XBIAS vin en ibeq ibcc ibcv vleak 0 chg_bias
+XBIAS vin en ibeq ibcc ibcv ibmon vleak 0 chg_bias
 XRANGE vin vdd18 range en vleak vddok load_cc gb vhi 0 chg_range
 XARRAY vin bat vhi load_cc gb isns load_eq sense 0 chg_core_array
 XEQ vin bat sense drive_eq ibeq 0 chg_core_eq
-XISET vin vhi isns vctl load_cv drive_cc ibcc en enb 0 chg_iset
-XCV vin bat vref drive_cv ibcv en 0 chg_cv
+XISET vin vhi isns vset load_cv drive_cc ibcc en enb 0 chg_iset
+XCV vin bat vref drive_cv vpret vrcht ibcv en 0 chg_cv
+XMON vin vctl vset isns vpret vrcht vref ibmon en pre term rch 0 chg_mon
 XCGA load_cc 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCGB gb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCSNS isns 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1
@@ -88,11 +89,23 @@ foreach case 0 1 2 3 4 5 6 7 8 9 10 11 12
     alter VBATT dc = $&source
     alter RCELL resistance = $&series
   else
+    * the reference stays at 1.2 V where the cell sits below 3.4 V, as in the copy bench
     alter VVIN dc = $nominal
-    alter VREF dc = 1.5
     let source = $nominal - 0.8
+    if source < 3.4
+      alter VREF dc = 1.2
+    else
+      alter VREF dc = 1.5
+    end
     alter VBATT dc = $&source
     alter RCELL resistance = 1
+  end
+  op
+  let pre = v(vin) - v(xmon.preb)
+  echo "pre_v = $&pre"
+  if pre > 0.5*v(vin)
+    echo "error: PRE is asserted in case $case, so the run is in precharge"
+    quit 1
   end
 
   foreach loop cc eq cv

@@ -408,6 +408,91 @@ cc_set rows after the drawn sa and sb
    comes from the sense unit's mismatch at 1 uA and the mean from the current-set amplifier's
    offset (1.5 mV at the slow corner), neither of which the layout sets.
 
+Charge cycle
+------------
+
+chg_mon holds the precharge, termination and recharge comparators, the VCTL divider and the
+precharge switch. Each comparator is a PMOS pair on an NMOS mirror of long stacked devices, a
+common-source second stage and an inverter to 0 to VIN. The judged edge of each threshold is the
+one where the comparator is balanced, and a current switched by its output moves the other edge,
+so the hysteresis does not enter a row. Figures are from the mon bench (whole charger, extracted
+chg_core, schematic of the other blocks).
+
+Sizing of the termination pair
+   The termination comparator compares V(ISNS) with VCTL/10, 20 mV at VCTL 0.2 V, so 1 mV of
+   offset is 5 % of the termination current. The pair is 160/20 (eight 20/20 devices, 3200 um2 a
+   side) at 0.5 uA a side, deep in weak inversion. With the input near 0 V its source would sit
+   below the 1.1 V gate of the NMOS load, so the pair's body is tied to VIN, which raises its
+   threshold and keeps its drains in saturation. Each load is five 8/20 devices in series (800
+   um2, w/l 0.08), whose gm is about a fifth of the pair's, so their mismatch adds little. The
+   second stage is a single 1.6/20 device of the same w/l, because the load's size on the first
+   stage's output made the comparator lag the ramp of the bench by several millivolts. The
+   hysteresis is a 21 nA sink (two 0.42/20 in series) on the mirror side while TERM is asserted,
+   about 2 mV at the input, so TERM is released about 10 % above the termination current.
+
+Figures of the first cut
+   The mon bench (whole charger, extracted chg_core, schematic rest) reads, at 3 sigma over 30
+   samples at tt and over 10 samples at slow and fast: precharge current -10.4 to 10.8 % (low
+   range) and -4.3 to 4.2 % (high range), precharge threshold 2.594 to 2.623 V, termination
+   current -16.8 to 5.1 % (low range) and -8.3 to 2.6 % (high range), recharge threshold 4.080 to
+   4.115 V. With the cell at 0 V and 1.5 V the current is at most 23.2 % of the set current, and
+   VHI lies within 3 mV of VIN. The termination figure's sigma is 3.2 % of the termination current
+   on the low range at tt, which is the pair's offset together with the copy error at 0.1 uA of
+   sense current.
+
+Thresholds lost in dc sweeps
+   A dc sweep of the cell through the precharge band read 2.59 V in both directions, with no
+   hysteresis. The whole charger needs gmin stepping at many points of a sweep, which starts the
+   comparators afresh, so a sweep does not keep their state. The thresholds now come from slow
+   transient ramps of the cell (200 us each way for precharge and recharge, 800 us for
+   termination).
+
+Hysteresis larger than designed
+   A sink of 0.6 uA (60 % of the tail) on the precharge comparator gave 258 mV of hysteresis at
+   the cell against 100 mV, because the 6/6 pair at 0.5 uA a side is not in weak inversion and
+   so needs more input to steer the current. The sink is now 0.2 uA, which gives 94 mV (tt), 78
+   mV (slow) and 126 mV (fast). The recharge sink went from 9 % to 1.7 % of the tail for the
+   same reason, and its hysteresis from 35 mV to 17 mV (tt). With the larger recharge pair below,
+   1.7 % gave 11 mV, and the sink is now 3 % of the tail.
+
+Recharge threshold at the edge of its row
+   Over 30 samples at tt the recharge threshold read 4.0726 V at 3 sigma against 4.07 V, with a
+   mean 4.6 mV low and a sigma of 7.6 mV. About half of the spread came from the 150 um2 pair,
+   whose offset counts 3.4 times at the cell, and the mean from the comparator's lag on a ramp of
+   0.75 mV/us. The pair is now 600 um2 a side (two 20/15 devices), and the ramp runs from 4.16 V
+   to 4.04 V over 400 us each way (0.3 mV/us).
+
+Current loop margin with the termination pair on ISNS
+   The 3200 um2 gate of the termination pair sits on ISNS beside R_SET, which adds a pole to the
+   current loop. Its phase margin fell from 64.4 to 60.6 degrees at tt (stability bench, schematic
+   core), and reads 60.8 degrees at slow and 62.1 degrees at fast, so the row keeps its margin.
+
+Comparator lag in the ramps
+   With a second stage of the load's size (80 um2 of gate, 800 um2 for termination) on the
+   first-stage output, the comparators lagged the ramps by several millivolts at the input, so
+   the precharge threshold read 2.617 V and the termination current 41 % low. Each second stage
+   is now a single device of the load's w/l on a small gate, and the termination ramp was slowed
+   to 800 us. The precharge threshold now reads 2.607 V at tt.
+
+Cv loop oscillated behind 1 kohm
+   The first termination ramp drove the cell through 1 kohm to spread the taper over a few
+   hundred millivolts. The cv loop gain grows with the series resistance, and at 1 kohm the cell
+   current oscillated between a few and 200 uA, so TERM chattered. The ramp now runs behind 5
+   ohm, the largest series resistance of the cv loop's margin, and the 1 kohm source is kept for
+   an operating point, which has no loop dynamics.
+
+Cv output stuck at its floor
+   A termination ramp that took the cell current to zero on the low range left it at zero on the
+   way back, because the cv output recovers slowly from its floor. The ramp now ends at 0.02
+   times the set current. At the slow corner a straight-line estimate of the source level for
+   that current fell short (the ramp stopped at 0.07 times the set current), so three secant
+   steps on operating points now find it.
+
+No model bin above 20 um
+   Loads of 2/40 and 2/100 stopped ngspice with 'could not find a valid modelname', because the
+   kit's continuous models bin nfet_g5v0d10v5 only up to a length of about 20 um. The long loads
+   are stacks of 20 um devices.
+
 Device ratings
 --------------
 

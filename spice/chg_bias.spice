@@ -1,4 +1,4 @@
-.subckt chg_bias VIN EN IBEQ IBCC IBCV VLEAK GND
+.subckt chg_bias VIN EN IBEQ IBCC IBCV IBMON VLEAK GND
 
 * enable inverter
 * EN must reach VIN when high. A high level a volt short of VIN half-turns the off devices and stalls the core near zero current.
@@ -47,4 +47,6 @@ XMP2 source2 VLEAK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 
 XMC2 IBCC vcasc source2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=1 mult=1 ad=4 as=4 pd=17 ps=17
 XMP3 source3 VLEAK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XMC3 IBCV vcasc source3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=1 mult=1 ad=4 as=4 pd=17 ps=17
+XMP4 source4 VLEAK VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XMC4 IBMON vcasc source4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=1 mult=1 ad=4 as=4 pd=17 ps=17
 .ends

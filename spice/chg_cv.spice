@@ -1,11 +1,15 @@
-.subckt chg_cv VIN BAT VREF VCVL IBCV EN GND
+.subckt chg_cv VIN BAT VREF VCVL VPRET VRCHT IBCV EN GND
 
 * battery divider, five units over two
 XRT1 BAT top1 GND sky130_fd_pr__res_high_po w=0.35 l=400 $ 400 kohm units, 1.5 uA at 4.2 V
 XRT2 top1 top2 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT3 top2 top3 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRT4 top3 top4 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRT5 top4 tap GND sky130_fd_pr__res_high_po w=0.35 l=400
+* two units are split for the precharge (2.6 V) and recharge (4.10 V) taps; the lengths allow
+* for the 0.96 kohm of the two ends that each extra piece adds
+XRT4 top3 VPRET GND sky130_fd_pr__res_high_po w=0.35 l=307.48
+XRT4P VPRET top4 GND sky130_fd_pr__res_high_po w=0.35 l=91.57
+XRT5 top4 VRCHT GND sky130_fd_pr__res_high_po w=0.35 l=380.46
+XRT5R VRCHT tap GND sky130_fd_pr__res_high_po w=0.35 l=18.59
 XRB1 tap bottom1 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRB2 bottom1 foot GND sky130_fd_pr__res_high_po w=0.35 l=400
 XMF foot EN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=1 mult=1 ad=5 as=5 pd=21 ps=21 $ on-resistance under 0.1 % of the lower leg

@@ -2,11 +2,12 @@
 
 XWELL VIN BAT vhi rev GND chg_well
 XLINK VIN vhi VG1 vleak rev en enb ga gb GND chg_link
-XBIAS VIN en ibeq ibcc ibcv vleak GND chg_bias
+XBIAS VIN en ibeq ibcc ibcv ibmon vleak GND chg_bias
 XRANGE VIN VDD18 RANGE en vleak vddok ga gb vhi GND chg_range
 XCORE VIN BAT vhi ga gb isns ibeq GND chg_core
-XISET VIN vhi isns VCTL vcvl ga ibcc en enb GND chg_iset
-XCV VIN BAT VREF vcvl ibcv en GND chg_cv
+XISET VIN vhi isns vset vcvl ga ibcc en enb GND chg_iset
+XCV VIN BAT VREF vcvl vpret vrcht ibcv en GND chg_cv
+XMON VIN VCTL vset isns vpret vrcht VREF ibmon en pre term rch GND chg_mon
 
 * wires between the blocks, estimated at 0.1 pF on the long gate nets and 50 fF on the sense line;
 * the wiring inside the drawn core comes from its extraction

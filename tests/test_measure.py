@@ -621,3 +621,100 @@ def test_range_short_run_fails(tmp_path):
 def test_range_missing_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such table"):
         measure.range_loss(str(tmp_path))
+
+
+# charge-cycle comparators
+
+def comparator_ramp(path, name, low, high, out_at, back_at, asserted_below, sweep="vbat", supply=5.0,
+                    extra=None):
+    """A triangular ramp of the sweep from low to high and back (or high to low and back when low >
+    high), with an output that is asserted below a level: out_at on the way out, back_at on the way
+    back."""
+    time = np.linspace(0, 430e-6, 861)
+    ramp = np.interp(time, [0, 20e-6, 220e-6, 230e-6, 430e-6], [0, 0, 1, 1, 0])
+    value = low + (high - low) * ramp
+    level = np.where(np.arange(len(time)) <= np.argmax(ramp), out_at, back_at)
+    asserted = value < level if asserted_below else value > level
+    columns = {"time": time, sweep: value, name: np.where(asserted, supply, 0.0),
+               "input": np.full_like(time, supply), "ramp": abs(high - low) * ramp}
+    columns.update(extra(value) if extra else {})
+    return columns
+
+
+def mon_tables(folder, pre=(2.61, 2.51), rch=(4.095, 4.115), term_low=(0.095, 0.11),
+               term_high=(0.098, 0.104)):
+    write_table(folder / "mon_pre.dat", comparator_ramp(folder, "pre", 2.35, 2.80, *pre, True))
+    write_table(folder / "mon_rch.dat", comparator_ramp(folder, "rch", 4.18, 4.03, *rch, True))
+    for case, setting, (assert_share, release_share) in (("low", 0.5e-3, term_low), ("high", 10e-3, term_high)):
+        write_table(folder / f"mon_term_{case}.dat", comparator_ramp(
+            folder, "term", 0.25 * setting, 0.03 * setting, assert_share * setting,
+            release_share * setting, True, sweep="ibat",
+            extra=lambda value, setting=setting: {"iset": np.full_like(value, setting)}))
+
+
+def test_mon_known_thresholds(tmp_path):
+    mon_tables(tmp_path)
+    figures = measure.mon(str(tmp_path))
+    assert figures["precharge_rise_v"] == pytest.approx(2.61, abs=1e-3)
+    assert figures["precharge_fall_v"] == pytest.approx(2.51, abs=1e-3)
+    assert figures["precharge_hysteresis_mv"] == pytest.approx(100, abs=2)
+    assert figures["recharge_fall_v"] == pytest.approx(4.095, abs=1e-3)
+    assert figures["recharge_rise_v"] == pytest.approx(4.115, abs=1e-3)
+    assert figures["term_low_error_pct"] == pytest.approx(-5, abs=0.5)
+    assert figures["term_low_ua"] == pytest.approx(47.5, abs=0.3)
+    assert figures["term_low_release_pct"] == pytest.approx(10, abs=0.5)
+    assert figures["term_high_error_pct"] == pytest.approx(-2, abs=0.5)
+    assert figures["term_high_release_pct"] == pytest.approx(4, abs=0.5)
+
+
+def test_mon_edges_are_not_swapped(tmp_path):
+    # the rising threshold lies above the falling one in both orders of the two edges
+    mon_tables(tmp_path, pre=(2.51, 2.61), rch=(4.115, 4.095))
+    figures = measure.mon(str(tmp_path))
+    assert figures["precharge_rise_v"] == pytest.approx(2.51, abs=1e-3)
+    assert figures["precharge_fall_v"] == pytest.approx(2.61, abs=1e-3)
+    assert figures["recharge_fall_v"] == pytest.approx(4.115, abs=1e-3)
+    assert figures["recharge_rise_v"] == pytest.approx(4.095, abs=1e-3)
+
+
+def test_mon_term_scales_with_the_set_current(tmp_path):
+    mon_tables(tmp_path, term_low=(0.05, 0.11))
+    assert measure.mon(str(tmp_path))["term_low_error_pct"] == pytest.approx(-50, abs=0.5)
+
+
+def test_mon_chatter_fails(tmp_path):
+    mon_tables(tmp_path)
+    table = measure.read_table(str(tmp_path / "mon_pre.dat"))
+    table["pre"][100] = 5.0 - table["pre"][100]
+    write_table(tmp_path / "mon_pre.dat", table)
+    with pytest.raises(measure.MeasureError, match="switches 3 times on the way out"):
+        measure.mon(str(tmp_path))
+
+
+def test_mon_no_switch_fails(tmp_path):
+    mon_tables(tmp_path, rch=(4.0, 4.115))
+    with pytest.raises(measure.MeasureError, match="switches 0 times on the way out"):
+        measure.mon(str(tmp_path))
+
+
+def test_mon_missing_table_fails(tmp_path):
+    mon_tables(tmp_path)
+    os.remove(tmp_path / "mon_term_high.dat")
+    with pytest.raises(measure.MeasureError, match="no such table"):
+        measure.mon(str(tmp_path))
+
+
+def test_mon_ramp_that_does_not_return_fails(tmp_path):
+    mon_tables(tmp_path)
+    table = measure.read_table(str(tmp_path / "mon_rch.dat"))
+    table["ramp"] = np.linspace(0, 0.15, len(table["ramp"]))
+    write_table(tmp_path / "mon_rch.dat", table)
+    with pytest.raises(measure.MeasureError, match="ramp"):
+        measure.mon(str(tmp_path))
+
+
+def test_mon_garbled_table_fails(tmp_path):
+    mon_tables(tmp_path)
+    (tmp_path / "mon_term_low.dat").write_text(open(os.path.join(CASES, "garbled_table.dat")).read())
+    with pytest.raises(measure.MeasureError):
+        measure.mon(str(tmp_path))

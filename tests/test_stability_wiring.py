@@ -117,7 +117,8 @@ def test_stability_bench_wires_chg_top():
 
 def test_moved_instance_is_found():
     bench = read("benches/stability.sp").replace(
-        "XCV vin bat vref drive_cv ibcv en 0 chg_cv", "XCV vin bat vref drive_cv ibcc en 0 chg_cv")
+        "XCV vin bat vref drive_cv vpret vrcht ibcv en 0 chg_cv",
+        "XCV vin bat vref drive_cv vpret vrcht ibcc en 0 chg_cv")
     problems = compare(read("spice/chg_top.spice"), read("spice/chg_core.spice"), bench)
     assert any(problem.startswith("XCV") for problem in problems)
 
