@@ -1,5 +1,6 @@
 whole charger from link on through cc into cv and link off
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * 5 mA on the high range into a 20 uF cell started 20 mV below the cv point. So near the cv
 * point the current takes about 90 us to settle after the first pulse, then the cell rises
@@ -29,7 +30,8 @@ VAM bat cellpin 0
 RCELL cellpin cellnode 1
 CCELL cellnode 0 {cell} IC={start}
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .ic v(cellnode)={start}
 .save v(bat) i(VAM) v(vg1)

@@ -1,5 +1,6 @@
 copy error at 0.8 V headroom, 1 mA on the low range and 10 mA on the high range
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 VVIN vin 0 {vdd}
 VD18 vdd18 0 {vdd18}
@@ -19,7 +20,8 @@ RG1 vg1 0 1k
 VBATT cellnode 0 {vdd-0.8}
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 * the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xtop.xlink.vb 0 0

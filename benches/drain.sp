@@ -1,5 +1,6 @@
 battery drain with the link off and the input pulled to 0 V through the rectifier load
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * rectifier as a current into its storage and load, stopped at 5 us
 IRECT 0 vin PWL(0 {vdd/2k} 5u {vdd/2k} 6u 0)
@@ -17,7 +18,8 @@ RG1 vg1 0 1k
 VBATT cellnode 0 4.2
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(vin) i(VBATT) v(xtop.ga) v(xtop.gb) v(bat)
 .control

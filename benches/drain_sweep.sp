@@ -1,5 +1,6 @@
 cell current with the link off over a staircase of steady input levels from 0 V to the cell and back
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * input held at each level for 20 us, 0.2 V a step, through the rectifier's storage
 VVIN insrc 0 PWL(
@@ -25,7 +26,8 @@ RG1 vg1 0 1k
 VBATT cellnode 0 4.2
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(vin) v(bat) i(VBATT)
 .control

@@ -1,5 +1,6 @@
 full cell at enable on the high range: the pass array must stay off from the first pulse on
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 VVIN rect 0 {vdd}
 RVIN rect vin 1
@@ -19,7 +20,8 @@ RG1 gatesrc vg1 1k
 VBATT cellnode 0 4.25
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 * current into the cell; the cv divider takes about 1.5 uA from it while the link runs
 .save i(VBATT) v(vg1)

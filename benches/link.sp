@@ -1,5 +1,6 @@
 link detector with the pass gate load, pulses on, off for 100 us and on again
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * input held at 5 V by storage
 VVIN vin 0 {vdd}
@@ -20,7 +21,8 @@ VBURST2 burst2 burst1 PULSE(0 {vdd} 134.5u 2n 2n 34.87n 73.75n 400)
 VREST gatesrc burst2 PWL(0 0 164.0u 0 164.002u {vdd})
 RG1 gatesrc vg1 1k
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(vg1) v(xtop.en) v(vin) v(xtop.vhi) v(xtop.ga) v(xtop.gb)
 .control

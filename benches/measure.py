@@ -448,9 +448,57 @@ def mon(folder):
     return figures
 
 
+def hold(folder):
+    """Cell current through a hold while charging: the time until it stays below 1 uA after HOLD18
+    rises, and its return after HOLD18 falls against its value before the hold. EN and the bias
+    must stay up through the hold."""
+    table = read_table(os.path.join(folder, "hold.dat"))
+    time = column(table, "time")
+    current = column(table, "ibat")
+    supply = column(table, "vin")
+    request = column(table, "hold18")
+    enable = column(table, "en")
+    leak = column(table, "vleak")
+    level = 0.5 * float(np.max(request))
+    start = crossing(time, request, level, "rise")
+    stop = crossing(time, request, level, "fall", after=start)
+    if stop - start < 25e-6:
+        raise MeasureError(f"the hold lasts {1e6 * (stop - start):.3g} us, less than 25 us")
+    if time[-1] - stop < 60e-6:
+        raise MeasureError("the run ends less than 60 us after the hold")
+
+    # one mean over about three pulse periods, so the ripple of the gate pulses does not count
+    grid, mean = moving_mean(time, current, 0.25e-6)
+    before = window_mean(time, current, start - 5e-6, start)
+    if before < 5e-3:
+        raise MeasureError(f"{1e3 * before:.3g} mA before the hold, not charging on the high range")
+    held = (grid >= start) & (grid <= stop)
+    above = np.nonzero(held & (mean >= 1e-6))[0]
+    if len(above) and grid[above[-1]] >= stop - 1e-6:
+        raise MeasureError("the cell current is still above 1 uA at the end of the hold")
+    off = float(grid[above[-1] + 1] - start) if len(above) else 0.0
+    during = window_mean(time, current, stop - 1e-6, stop)
+
+    # EN and the bias through the hold: EN near the input, VLEAK a mirror gate below it
+    inside = (time >= start) & (time <= stop)
+    enable_low = float(np.min(enable[inside] - 0.9 * supply[inside]))
+    leak_gap = float(np.min(supply[inside] - leak[inside]))
+    if enable_low < 0:
+        raise MeasureError(f"EN fell {-enable_low:.3g} V below 0.9 VIN during the hold")
+    if leak_gap < 0.5:
+        raise MeasureError(f"VLEAK came within {leak_gap:.3g} V of VIN during the hold, so the bias stopped")
+
+    after = window_mean(time, current, time[-1] - 5e-6, time[-1])
+    half = crossing(grid, mean, 0.5 * before, "rise", after=stop)
+    return {"off_us": 1e6 * off, "ibat_hold_ua": 1e6 * during, "ibat_before_ma": 1e3 * before,
+            "return_error_pct": 100 * (after / before - 1), "return_half_us": 1e6 * (half - stop),
+            "en_margin_v": enable_low, "vleak_below_vin_v": leak_gap}
+
+
 BENCHES = {"charge": charge, "stability": stability, "link": link, "startup": startup, "cv": cv,
            "reverse": reverse, "well": well,
-           "full_enable": full_enable, "drain_sweep": drain_sweep, "range": range_loss, "mon": mon}
+           "full_enable": full_enable, "drain_sweep": drain_sweep, "range": range_loss, "mon": mon,
+           "hold": hold}
 
 
 def main(argv=None):

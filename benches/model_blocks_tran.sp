@@ -10,7 +10,7 @@ VG1 g1src 0 PULSE(0 {vdd} 5u 2n 2n 34.87n 73.75n 68)
 RG1 g1src vg1 1k
 VREV rev 0 0
 XBIAS vin_bias en ibeq ibcc ibcv ibmon vleak 0 chg_bias
-XLINK vin_link vin_link vg1 vleak rev en enb ga gb 0 chg_link
+XLINK vin_link vin_link vg1 vleak rev 0 en enb chg chgb ga gb 0 chg_link
 XLEQ ibeq ibeq 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLCC ibcc ibcc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLCV ibcv ibcv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
@@ -37,7 +37,7 @@ XLREQ rbeq rbeq 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd
 XLRCC rbcc rbcc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLRCV rbcv rbcv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XLRMON rbmon rbmon 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XRANGE rhi r18 rrange ren rleak rvddok rga rgb rhi 0 chg_range
+XRANGE rhi r18 rrange ren ren rleak rvddok rga rgb rhi 0 chg_range
 CRGB rgb 0 1p
 
 .control

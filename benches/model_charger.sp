@@ -2,6 +2,7 @@ model comparison, whole charger at {current_ma} mA
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/chg_top.spice"
+.include "{root}/benches/logic_reset.sp"
 
 VVIN vin 0 {vdd}
 VD18 vdd18 0 {vdd18}
@@ -14,7 +15,8 @@ RREF refsrc vref 10k
 RG1 vg1 0 1k
 VBATT cellnode 0 {cc_bat}
 RCELL bat cellnode 1
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 * the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xtop.xlink.vb 0 0

@@ -2,6 +2,7 @@ model comparison, whole charger with the link off at steady input levels
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/chg_top.spice"
+.include "{root}/benches/logic_reset.sp"
 
 * input held at each level for {hold_us} us through the rectifier's storage
 VVIN insrc 0 PWL({input_steps})
@@ -17,7 +18,8 @@ RREF refsrc vref 10k
 RG1 vg1 0 1k
 VBATT cellnode 0 {cell}
 RCELL bat cellnode 1
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(vin) v(bat) i(VBATT) v(xtop.xmon.preb)
 .control

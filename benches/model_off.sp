@@ -13,9 +13,9 @@ VOFFD18 offd18 0 {vdd18}
 XCORE offin offcell offhi offhi offhi 0 0 0 chg_core
 XWELL offin offcell offwell offrev 0 chg_well
 CWELL offwell 0 20p
-XLINK offin offhi 0 offin 0 offen offenb offhi offhi 0 chg_link
+XLINK offin offhi 0 offin 0 0 offen offenb offchg offchgb offhi offhi 0 chg_link
 XBIAS offin 0 0 0 0 0 offleak 0 chg_bias
-XRANGE offin offd18 0 0 offin offvddok offhi offhi offhi 0 chg_range
+XRANGE offin offd18 0 0 0 offin offvddok offhi offhi offhi 0 chg_range
 XISET offin offhi 0 0 0 offhi 0 0 offin 0 chg_iset
 XCV offin offcell 0 offcvl offpret offrcht 0 0 0 chg_cv
 XMON offin 0 offset 0 offpret offrcht 0 0 0 offpre offterm offrch 0 chg_mon

@@ -2,6 +2,7 @@ model comparison, whole charger soft start at {current_ma} mA
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/chg_top.spice"
+.include "{root}/benches/logic_reset.sp"
 
 VVIN vin 0 {vdd}
 VD18 vdd18 0 {vdd18}
@@ -14,7 +15,8 @@ RREF refsrc vref 10k
 RG1 vg1 0 1k
 VBATT cellnode 0 {cell}
 RCELL bat cellnode 1
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 * The first pulse discharges the detector's timing node and the pulses hold it low. The node is
 * driven so, which saves the 13.56 MHz steps of a run with pulses.

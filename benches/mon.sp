@@ -1,5 +1,6 @@
 precharge current and threshold, termination current and recharge threshold of the whole charger
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 VVIN vin 0 {vdd}
 VD18 vdd18 0 {vdd18}
@@ -16,7 +17,8 @@ VBATT cellsrc 0 2.0
 VRAMP cellnode cellsrc pwl(0 0 1 0)
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 * the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xtop.xlink.vb 0 0

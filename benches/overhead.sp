@@ -1,5 +1,6 @@
 overhead current at 10 mA with the link running
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 VVIN vin 0 {vdd}
 VD18 vdd18 0 {vdd18}
@@ -17,7 +18,8 @@ RG1 gatesrc vg1 1k
 VBATT cellnode 0 3.8
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 * Currents are averaged over 136 whole pulse periods at the end of the run, after the soft start,
 * and the window before it must agree within 1%, so a run that has not settled prints no figure.

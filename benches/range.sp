@@ -1,5 +1,6 @@
 loss of the logic supply while charging at 10 mA on the high range
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * The cell sits 0.8 V below the input. The reference is raised to 1.5 V (cv point 5.25 V) only
 * where the cell lies above 3.4 V, so the cv loop stays out of the way at every corner.
@@ -29,7 +30,8 @@ VAM bat cellpin 0
 RCELL cellpin cellnode 1
 VBATT cellnode 0 {cell}
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save i(VAM) v(vdd18) v(xtop.vddok) v(vctl)
 .control

@@ -1,5 +1,6 @@
 reverse current with pulses running while the input sits or falls below the battery
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * 3.0 V against a 4.0 V cell until 40 us, 3.6 V until 85 us, then up to 4.3 V to charge, then down
 * through the cell at 5 mV/us
@@ -21,7 +22,8 @@ VPHASE phase 0 PULSE(0 1 1u 2n 2n 34.87n 73.75n)
 BG1 gatesrc 0 V = v(vin)*v(phase)
 RG1 gatesrc vg1 1k
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(vin) v(bat) i(VBATT)
 .control

@@ -1,17 +1,21 @@
 loop gain of the current, cv and drain-equalising loops
 .include spice/chg_core.spice
+.include benches/logic_reset.sp
 
 * blocks wired as in chg_top with an injection probe in each loop, which splits the pass gate
 * (load_cc), the cascode gate (load_eq) and the cv output (load_cv) from their drivers
 XWELL vin bat vhi rev 0 chg_well
-XLINK vin vhi vg1 vleak rev en enb load_cc gb 0 chg_link
+XLINK vin vhi vg1 vleak rev hold en enb chg chgb load_cc gb 0 chg_link
 XBIAS vin en ibeq ibcc ibcv ibmon vleak 0 chg_bias
-XRANGE vin vdd18 range en vleak vddok load_cc gb vhi 0 chg_range
+XRANGE vin vdd18 range en chg vleak vddok load_cc gb vhi 0 chg_range
 XARRAY vin bat vhi load_cc gb isns load_eq sense 0 chg_core_array
 XEQ vin bat sense drive_eq ibeq 0 chg_core_eq
-XISET vin vhi isns vset load_cv drive_cc ibcc en enb 0 chg_iset
+XISET vin vhi isns vset load_cv drive_cc ibcc chg chgb 0 chg_iset
 XCV vin bat vref drive_cv vpret vrcht ibcv en 0 chg_cv
 XMON vin vctl vset isns vpret vrcht vref ibmon en pre term rch 0 chg_mon
+XIFC vin vdd18 vg1 en vddok pre term rch dpmact hold clk18 resetn18 pre18 term18 rch18 dpm18 hold18 0 chg_ifc
+VDPMACT dpmact 0 0
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 XCGA load_cc 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCGB gb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCSNS isns 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1

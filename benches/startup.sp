@@ -1,5 +1,6 @@
 bias start-up from the enable edge, on a 100 us input ramp and on a re-enable at full input
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 VVIN vin 0 PWL(0 0 100u {vdd})
 VD18 vdd18 0 {vdd18}
@@ -20,7 +21,8 @@ VGATE gate 0 PWL(0 1 130u 1 130.002u 0 245u 0 245.002u 1)
 BG1 gatesrc 0 V = v(vin)*v(phase)*v(gate)
 RG1 gatesrc vg1 1k
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(xtop.xbias.rtop) v(xtop.en) v(vin)
 .control

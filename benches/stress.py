@@ -193,7 +193,8 @@ def node_columns(names):
         match = re.fullmatch(r"v\((.+)\)", name)
         if match:
             columns[match.group(1)] = index
-        elif "#" not in name and not name.startswith("i("):
+        elif not name.endswith("#branch") and not name.startswith("i("):
+            # kit cells name inner nodes with a trailing # (a_27_47#), so only branch currents are dropped
             columns[name] = index
     return columns
 

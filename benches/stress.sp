@@ -1,5 +1,6 @@
 terminal voltages of every device through the link sequence with a late VG1 fall and an input cut while charging
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * rectifier output behind 10 ohm with its 10 nF storage, cut within 10 ns at 250 us
 VVIN rect 0 PWL(0 {vdd} 250u {vdd} 250.01u 0)
@@ -27,7 +28,8 @@ VREST rest 0 PWL(0 0 65.0325u 0 65.0345u 1 125.0325u 1 125.0345u 0)
 BG1 gatesrc 0 V = max(v(rect), 0)*min(v(phase)*v(burst) + v(rest), 1)
 RG1 gatesrc vg1 1k
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .options method=gear
 

@@ -1,5 +1,6 @@
 well rail while the input ramps 0 to 5.5 to 0 V against a 3.0 and a 4.2 V cell, and at an input cut while charging at 10 mA
 .include spice/chg_top.spice
+.include benches/logic_reset.sp
 
 * rectifier output behind 10 ohm with its 10 nF storage
 VVIN rect 0 PWL(0 0 100u 5.5 200u 0)
@@ -24,7 +25,8 @@ RG1 gatesrc vg1 1k
 VBATT cellnode 0 3.0
 RCELL bat cellnode 1
 
-XTOP vin bat 0 vdd18 range vctl vref vg1 chg_top
+XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
+XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
 .save v(vin) v(bat) v(xtop.vhi) i(VBATT) v(nominal) v(vdd18)
 .control

@@ -637,3 +637,74 @@ Cell voltage probed through the precharge hysteresis
    first iterates V(BAT) from the last current, which settles at once in precharge and cc and
    moves the cell only as it charges, and bisects only where that does not settle (cv). The run
    checks that precharge ends within 20 mV below the threshold.
+
+Charge-cycle interface
+----------------------
+
+chg_ifc takes EN, VDDOK, VG1 and the comparator flags into the VDD18 domain, each through a
+g5v0d10v5 inverter on VDD18 followed by a 1.8 V inverter, and takes HOLD18 up to HOLD in the
+VIN domain. chg_link makes CHG = EN and not HOLD, which drives the gate pull-ups, the chg_iset
+enable and clamp, and the range path of chg_range. The benches without the logic tie HOLD18 low
+through a kit buffer and load every logic input with a kit inverter input.
+
+Threshold of the HOLD18 input too close to 1 V
+   The first ratioed input stage (load 0.42/8, input device 0.42/4) tripped at 1.15, 1.12 and
+   1.16 V at the tt, ss and ff corners (DC sweep of chg_ifc alone with the kit's MOS corners at
+   27, 0 and 85 C and VDD18 of 1.8, 1.62 and 1.98 V), about 0.12 V above the 1 V below which
+   HOLD18 must read as 0. An ordinary inverter on VDD18 would trip at half of VDD18, which is
+   0.81 V at 1.62 V. The input device is now 0.42/6, and the trip points are 1.24, 1.19 and
+   1.29 V in the same sweeps. The load's overdrive follows VDD18 and its threshold tracks the
+   input device's, so the trip point moves by only 0.1 V over the corners.
+
+Node name clash in chg_link
+   The off-state hold path of the detector ran through an inner node named hold. ngspice does
+   not tell case apart, so the new HOLD port would have joined that node, and the hold path's
+   resistor would have pulled HOLD towards VB. The inner node is now offleak.
+
+Inner nodes of kit cells in the stress measurement
+   The stress measurement dropped every saved name that holds a #, to leave out branch currents.
+   The kit's standard cells name their inner nodes with a trailing # (a_27_47# in the buffer that
+   ties HOLD18), so the devices on those nodes would have had a terminal missing from the run and
+   the measurement would have failed. Only names ending in #branch are dropped now.
+
+HOLD pulled below GND by CHG
+   The first CHG gate was a NOR of ENB and HOLD with the HOLD device of the PMOS stack next to
+   CHG. The fall of CHG at pull-off coupled through that 8 um device and pulled HOLD to -0.62 V,
+   6.02 V gate to bulk on it and 6.01 V on the HOLD driver in chg_ifc, and the rise of CHG at
+   release lifted HOLD to 0.47 V (stress bench, fast corner, schematic). chg_link now inverts
+   HOLD in a small inverter, makes CHGB as the NAND of EN and that inverse, and CHG as the
+   inverse of CHGB. HOLD then stays within 4 mV of GND, and CHGB falls before CHG rises, in the
+   order that ENB and EN had for the chg_iset clamp.
+
+Level-down nodes above VDD18
+   The g5v0d10v5 first stages on VDD18 took the edges of their VIN-domain gates through their
+   gate-drain capacitance. At release resetb rose to 2.167 V, 2.167 V gate to source on the
+   1.8 V inverter behind it, and clkb to 2.019 V (stress bench, fast corner). A 20 fF capacitor
+   on each first-stage node brought resetb to 2.081 V. The reset stage then took 0.42 um devices
+   and 55 fF, since the reset needs no speed, and the worst device of chg_ifc is 2.018 V on
+   XRON, with clkb at 1.998 V. A few tens of millivolts of edge overshoot remain, as at the
+   1.8 V kit inverters that load the outputs (2.002 V on the load of CLK18).
+
+Range inverter at pull-off with CHG
+   With the range path on CHG, rangeb went to -0.22 V at pull-off, 2.204 V on the 1.8 V range
+   inverter, and the low node of the level shifter went below GND, 5.73 V on XLPA and XTP (stress
+   bench, fast corner). The last CI run, with EN in that place, read 2.035 V at the input cut. A
+   weak CHG pull-down (0.5/1) brought the figures to 2.166 V and 5.661 V. This stays open with
+   the other rail-level overshoots of the stress bench.
+
+Sense node below GND at the second burst
+   In each of the three stress runs above ISNS goes to -0.125 V 0.6 us after the second burst
+   releases the charger, which puts 5.625 V gate to bulk on XP2 of chg_iset. The figure did not
+   move when the order of CHG and CHGB was changed, and the first burst shows no such dip. The
+   cause has not been found; the chg_iset sizes returned to the first pair and load after the
+   last CI run, whose stress figure was 5.588 V, so the stress bench on the earlier netlist would
+   tell whether it comes with that change. That run was not made.
+
+Hold bench
+   The hold bench charges at 10 mA on the high range with the link running and raises HOLD18
+   through a kit buffer from 70 to 100 us. The cell current falls below 1 uA within 0.28 us at
+   the typical corner and 0.37 us at the slow corner, and holds at the cv divider's draw (-1.50
+   and -0.92 uA). After HOLD18 falls the current rises through the soft start and reaches half
+   its value 33.6 us (typical) and 49.5 us (slow) later. 80 us after the hold it lies 0.0001%
+   (typical) and -0.85% (slow) from its value before (schematic, core extraction). At the fast
+   corner the figures are 0.28 us, -1.84 uA, 26.6 us and -0.0004%.

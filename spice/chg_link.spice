@@ -1,4 +1,4 @@
-.subckt chg_link VIN VHI VG1 VLEAK REV EN ENB GA GB GND
+.subckt chg_link VIN VHI VG1 VLEAK REV HOLD EN ENB CHG CHGB GA GB GND
 
 * edge coupling
 XCC vg VG1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1 $ 20 fF, about 1.5 uA from the gate driver at 13.56 MHz
@@ -25,8 +25,8 @@ XML6 vb VLEAK leak5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=
 * off-state hold
 * The hold path is switched by EN rather than always on, so that it draws nothing while the
 * charger runs and leaves the pull-off time to the running leak alone.
-XMO hold EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XRO hold vb GND sky130_fd_pr__res_high_po w=0.35 l=2734 $ 2.7 Mohm, about 12 times the running leak at 5 V
+XMO offleak EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 m=1 mult=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XRO offleak vb GND sky130_fd_pr__res_high_po w=0.35 l=2734 $ 2.7 Mohm, about 12 times the running leak at 5 V
 
 * timing capacitor
 * The capacitor returns to VIN, not GND, so that a fast rise of VIN carries vb with it and
@@ -53,8 +53,20 @@ XGN2 nand revb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as
 XEP EN ENB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
 XEN EN ENB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 
+* charge enable, EN and not HOLD
+* CHGB falls before CHG rises, as ENB does before EN, so the chg_iset clamp lets go of the driver
+* before its first stage starts.
+XHP holdb HOLD VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XHN holdb HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 m=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2
+XCP1 CHGB EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XCP2 CHGB holdb VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XCN1 CHGB EN chgn GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XCN2 chgn holdb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XBP CHG CHGB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
+XBN CHG CHGB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 m=1 mult=1 ad=0.25 as=0.25 pd=2 ps=2 $ weak, a fast fall pulled the range select node below GND
+
 * gate pull-ups
-XPA GA EN VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
-XPB GB EN VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=1 mult=1 ad=4 as=4 pd=17 ps=17
+XPA GA CHG VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
+XPB GB CHG VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 m=1 mult=1 ad=4 as=4 pd=17 ps=17
 
 .ends

@@ -1,4 +1,4 @@
-.subckt chg_range VIN VDD18 RANGE EN VLEAK VDDOK GA GB VHI GND
+.subckt chg_range VIN VDD18 RANGE EN CHG VLEAK VDDOK GA GB VHI GND
 
 * range input on the logic supply
 XIP rangeb RANGE VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
@@ -28,14 +28,14 @@ XLN1 high rangeb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 
 * The level shifter alone would hold the high range through a lost VDD18 until EN next falls.
 XLNV high absent GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
 
-* high range only with the logic supply present, RANGE high and the charger on
+* high range only with the logic supply present, RANGE high and the current path on
 * The logic supply is the gate and rangeb the source, so that a missing supply or a floating RANGE
 * leaves this path off and the 1.8 V inverter never sees the well rail.
 XLN2 select VDD18 rangeb GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
-XLNE low EN select GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
+XLNE low CHG select GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=1 mult=1 ad=2 as=2 pd=9 ps=9
 
-* low range while the charger is off
-XLR low EN VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+* low range while the current path is off
+XLR low CHG VHI VHI sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 
 * transmission gate GB to GA on the high range
 XTN GB high GA GND sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 m=1 mult=1 ad=1.25 as=1.25 pd=6 ps=6

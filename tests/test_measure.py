@@ -718,3 +718,78 @@ def test_mon_garbled_table_fails(tmp_path):
     (tmp_path / "mon_term_low.dat").write_text(open(os.path.join(CASES, "garbled_table.dat")).read())
     with pytest.raises(measure.MeasureError):
         measure.mon(str(tmp_path))
+
+
+def hold_table(path, tau=1e-6, final=10.1e-3, enable=5.0, leak=3.8, end=180e-6):
+    """10 mA until HOLD18 rises at 70 us, an exponential fall with time constant tau to the divider's
+    -1.4 uA, then from HOLD18 falling at 100 us a soft start, a ramp from 5 us to 35 us after it up
+    to final."""
+    time = np.linspace(0, end, 180001)
+    request = np.interp(time, [0, 70e-6, 70.1e-6, 100e-6, 100.1e-6, 200e-6], [0, 0, 1.8, 1.8, 0, 0])
+    fall = 10e-3 * np.exp(-np.clip(time - 70.05e-6, 0, None) / tau) - 1.4e-6
+    ramp = np.clip((time - 105.05e-6) / 30e-6, 0, 1) * final - 1.4e-6
+    current = np.where(time < 70.05e-6, 10e-3, np.where(time < 100.05e-6, fall, ramp))
+    write_table(path / "hold.dat", {"time": time, "ibat": current, "vin": np.full_like(time, 5.0),
+                                    "hold18": request, "en": np.full_like(time, enable),
+                                    "vleak": np.full_like(time, leak), "hold": request * 5 / 1.8})
+
+
+def test_hold_known_times(tmp_path):
+    # 10 mA e^(-t/1us) - 1.4 uA falls below 1 uA after ln(10 mA / 2.4 uA) = 8.335 us
+    hold_table(tmp_path)
+    figures = measure.hold(str(tmp_path))
+    assert figures["off_us"] == pytest.approx(math.log(10e-3 / 2.4e-6), abs=0.05)
+    assert figures["ibat_hold_ua"] == pytest.approx(-1.4, abs=0.01)
+    assert figures["ibat_before_ma"] == pytest.approx(10, rel=1e-4)
+    # the return window holds the ramp's end less the divider's 1.4 uA
+    assert figures["return_error_pct"] == pytest.approx(100 * ((10.1e-3 - 1.4e-6) / 10e-3 - 1), abs=1e-3)
+    assert figures["return_half_us"] == pytest.approx(5 + 30 * (5e-3 + 1.4e-6) / 10.1e-3, abs=0.05)
+    assert figures["en_margin_v"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["vleak_below_vin_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_hold_slow_fall_doubles(tmp_path):
+    hold_table(tmp_path, tau=2e-6)
+    assert measure.hold(str(tmp_path))["off_us"] == pytest.approx(2 * math.log(10e-3 / 2.4e-6), abs=0.05)
+
+
+def test_hold_low_return_is_negative(tmp_path):
+    hold_table(tmp_path, final=9.8e-3)
+    assert measure.hold(str(tmp_path))["return_error_pct"] == pytest.approx(100 * ((9.8e-3 - 1.4e-6) / 10e-3 - 1), abs=1e-3)
+
+
+def test_hold_current_kept_fails(tmp_path):
+    hold_table(tmp_path, tau=1e-3)
+    with pytest.raises(measure.MeasureError, match="still above 1 uA"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_enable_lost_fails(tmp_path):
+    hold_table(tmp_path, enable=0.0)
+    with pytest.raises(measure.MeasureError, match="EN fell"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_bias_stopped_fails(tmp_path):
+    # a stopped bias lets VLEAK rise to the input
+    hold_table(tmp_path, leak=5.0)
+    with pytest.raises(measure.MeasureError, match="bias stopped"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_short_run_fails(tmp_path):
+    hold_table(tmp_path, end=140e-6)
+    with pytest.raises(measure.MeasureError, match="less than 60 us"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such table"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_garbled_table_fails(tmp_path):
+    with open(tmp_path / "hold.dat", "w") as handle:
+        handle.write("time ibat vin hold18 en vleak hold\n0 1 2\n1 2 3 4 5 6 7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.hold(str(tmp_path))

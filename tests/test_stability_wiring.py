@@ -11,6 +11,8 @@ SPLITS = {
     "load_cv": "vcvl", "drive_cv": "vcvl",
 }
 DRIVERS = {"drive_cc": ("XISET", 5), "drive_eq": ("XEQ", 3), "drive_cv": ("XCV", 3)}
+# the logic's reset state around chg_top, which is part of the bench and not of chg_top
+BENCH_ONLY = {"logic_reset"}
 
 
 def logical_lines(text):
@@ -77,7 +79,8 @@ def bench_instances(bench_text):
     for line in logical_lines(bench_text):
         if line.split()[0].upper().startswith("X"):
             name, nets, cell, params = instance(line.split())
-            result[name] = (nets, cell, params)
+            if cell not in BENCH_ONLY:
+                result[name] = (nets, cell, params)
     return result
 
 
@@ -139,8 +142,8 @@ def test_changed_size_is_found():
 
 def test_load_pin_on_drive_side_is_found():
     bench = read("benches/stability.sp").replace(
-        "XRANGE vin vdd18 range en vleak vddok load_cc gb vhi 0 chg_range",
-        "XRANGE vin vdd18 range en vleak vddok drive_cc gb vhi 0 chg_range")
+        "XRANGE vin vdd18 range en chg vleak vddok load_cc gb vhi 0 chg_range",
+        "XRANGE vin vdd18 range en chg vleak vddok drive_cc gb vhi 0 chg_range")
     problems = compare(read("spice/chg_top.spice"), read("spice/chg_core.spice"), bench)
     assert any("drive side" in problem for problem in problems)
 

@@ -188,3 +188,9 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "max_oxide_18_v = 1\n" in out
     os.remove(tmp_path / "stress.raw")
     assert stress.main(["--dir", str(tmp_path)]) == 1
+
+
+def test_kit_cell_inner_node_is_a_node():
+    # a kit cell's inner node ends in #, a branch current in #branch
+    columns = stress.node_columns(["time", "xlogic.xhold.a_27_47#", "vvin#branch", "i(vam)", "v(vin)"])
+    assert columns == {"time": 0, "xlogic.xhold.a_27_47#": 1, "vin": 4}
