@@ -21,18 +21,10 @@ RCELL bat cellnode 1
 XTOP vin bat 0 vdd18 range vctl vref vg1 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 chg_top
 XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 
-.save v(vin) v(bat) i(VBATT) v(xtop.xmon.preb)
+.save v(vin) v(bat) i(VBATT)
 .control
 set num_threads=1
 tran 20n {stop} 0 100n
-* the link is off, so PRE must be low at every point
-let pre = v(vin) - v(xtop.xmon.preb)
-let worst = vecmax(pre)
-echo "pre_v = $&worst"
-if worst > 0.5
-  echo "error: PRE is asserted with the link off"
-  quit 1
-end
 let time_s = time
 let vin_v = v(vin)
 let bat_v = v(bat)

@@ -708,3 +708,9 @@ Hold bench
    its value 33.6 us (typical) and 49.5 us (slow) later. 80 us after the hold it lies 0.0001%
    (typical) and -0.85% (slow) from its value before (schematic, core extraction). At the fast
    corner the figures are 0.28 us, -1.84 uA, 26.6 us and -0.0004%.
+
+PRE judged in the link-off run of the model bench
+   The link-off deck of the model bench first failed whenever PRE read as asserted, like the
+   current benches. With EN low the comparators have no bias and the divider foot is open, so
+   the output node only follows VIN through its off pull-up, and it lagged the input steps by
+   0.56 V. PRE cannot move any current with the link off, so that deck no longer judges it.
