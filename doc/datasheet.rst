@@ -60,6 +60,27 @@ Pins
      - input
      - pulses from 0 V to VIN at 13.56 MHz
      - gate drive of the active rectifier, the link indicator
+   * - HOLD18
+     - input
+     - VDD18 logic
+     - 1 turns the current path off while the link runs; read as 0 below 1 V and while VDD18 is
+       absent. Tie low through a cell output until the charge-cycle logic drives it
+   * - CLK18
+     - output
+     - VDD18 logic
+     - VG1 squared into the VDD18 domain, the charge-cycle logic's clock
+   * - RESETN18
+     - output
+     - VDD18 logic
+     - low while EN or VDDOK is low, the logic's reset
+   * - PRE18, TERM18, RCH18
+     - output
+     - VDD18 logic
+     - precharge, termination and recharge comparators in the VDD18 domain
+   * - DPM18
+     - output
+     - VDD18 logic
+     - input regulation active; held low, because input regulation is not built yet
 
 Operation
 ---------
@@ -68,9 +89,9 @@ While pulses arrive, each edge of VG1 reaches the detector through 20 fF and dis
 timing node, EN rises within about 0.1 us of the first edge, and the bias, amplifiers and
 divider start. EN is gated by REV, which the well comparator asserts while VIN is less than about
 50 mV above BAT, so the cell never feeds the input through the pass array. The current loop
-starts from a pass gate at VHI and slews it down through its 25 pF Miller capacitor, so the
-current comes on about 50 us after the first pulse and settles about 30 us later (charge
-bench, typical corner, cell 20 mV below the cv point). This is the charger's soft start, given
+starts from a pass gate at VHI and slews it down through its 25 pF Miller capacitor, so at
+VCTL 0.5 V on the high range the current comes on about 65 us after the first pulse and settles
+about 30 us later (charge bench, typical corner, cell 20 mV below the cv point). This is the charger's soft start, given
 in the characteristics as the time from the first pulse to the current within 2% of its cc
 value. The cv amplifier starts with VCVL at 0 V, so a full cell gets no current while it
 settles.
@@ -86,8 +107,32 @@ EN is high and draws nothing from the cell, asserts VDDOK while VDD18 lies above
 (1.29 to 1.31 V on the slow VDD18 ramp of the range bench at the three corners). When VDD18 is
 lost while the charger runs on the high range, the detector returns the range to low, and the
 current falls to a quarter within 0.1 us of VDD18 falling through half its value (range bench,
-row range_vdd18_loss). VDDOK is an internal
-signal for the level shifters of the charge cycle.
+row range_vdd18_loss). VDDOK gates the level
+shifters of the charge cycle.
+
+Precharge, termination and recharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+chg_mon compares taps of the cv divider with VREF and the sense voltage with a tap of a VCTL
+divider. While the cell lies below 2.6 V (rising, about 2.5 V falling) PRE is asserted and the
+precharge switch hands the current-set amplifier VCTL/5 in place of VCTL, so the cell receives a
+fifth of the set current. Precharge needs neither VDD18 nor logic. Both thresholds scale with
+VREF. Below about 1.5 V the sense path loses its accuracy, but the current stays near a fifth of
+the setting and the well holds VHI at VIN. TERM is asserted while V(ISNS) lies below VCTL/10, that
+is while the cell current is below a tenth of its setting, so the threshold follows VCTL and
+R_SET. RCH is asserted while the cell lies below 4.10 V, with about 20 mV of hysteresis. The
+comparators and both dividers run while EN is high, and their outputs are low while EN is low.
+The characteristics give each threshold with its min, typical and max over the corners and 30
+mismatch samples.
+
+chg_ifc takes EN, VDDOK, VG1, PRE, TERM, RCH and the input regulation flag into the VDD18 domain
+through 5 V inverters on VDD18, so no 1.8 V gate sees VIN, and VG1 reaches its squarer through
+50 kohm. HOLD18 comes back through a level-up that switches near 1.2 V (1.19 to 1.29 V over
+the corners, block sweep) and reads as 0 while VDDOK is low. HOLD pulls CHG low, where CHG = EN
+and not HOLD drives the gate pull-ups, the current-set amplifier's clamp and the range path,
+while the bias, the cv divider and the comparators stay on EN. The current falls below 1 uA
+within about 0.3 us of HOLD18 rising, and when HOLD18 falls it returns through the soft start
+(hold bench, rows hold_off and hold_return).
 
 Operating conditions
 --------------------

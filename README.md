@@ -5,20 +5,27 @@ wearable chip that is charged through a weak 13.56 MHz inductive link. A PMOS pa
 matched sense unit carries the charge current from the rectified input VIN to the cell. The
 current is set by VCTL over a 200 kohm resistor, the cv amplifier takes over at 4.20 V, and a
 link detector turns the charger on while the active rectifier's gate pulses run and off within
-about 10 us after they stop. Every block is a hand-written SPICE subcircuit of kit devices, and
-the pass and sense array with its equaliser (chg_core) is drawn by a klayout.db script.
+about 10 us after they stop. Below 2.6 V the cell receives a fifth of the set current
+(precharge), which needs no logic supply. Comparators for termination (a tenth of the set
+current) and recharge (4.10 V) and level shifters to the VDD18 domain are in place for the
+charge-cycle logic, which is not built yet, and the logic's HOLD turns the current path off while
+the link runs. Every block is a hand-written SPICE subcircuit of kit devices, and the pass and
+sense array with its equaliser (chg_core) is drawn by a klayout.db script.
 
 ```
- VIN ──┬───────────────────────────────────────────────┐
-       ├── chg_well ── VHI = higher of VIN and BAT, REV │
-       ├── chg_bias ── IBEQ IBCC IBCV VLEAK      ┌──────┴──────────────┐
- VG1 ──┴── chg_link ── EN, ENB, pull-ups ─┐      │ chg_core            │
-                                          ├─ GA ─┤ pass A 500, B 1500  ├── BAT
- RANGE, VDD18 ── chg_range ── GB ─────────┴─ GB ─┤ sense 1, cascode,   │
-    (VDDOK: low range while VDD18 is absent)     │ equaliser           │
- VCTL ── chg_iset (R_SET, min-select) ── GA      └──────┬──────────────┘
-             ^ VCVL                 ^ ISNS ─────────────┘
- VREF ── chg_cv (divider on BAT) ───┘
+ VIN ──┬────────────────────────────────────────────────────────┐
+       ├── chg_well ── VHI = higher of VIN and BAT, REV         │
+       ├── chg_bias ── IBEQ IBCC IBCV IBMON VLEAK        ┌──────┴──────────────┐
+ VG1 ──┴── chg_link ── EN, CHG = EN and not HOLD ─┐      │ chg_core            │
+                       pull-ups on CHG            ├─ GA ─┤ pass A 500, B 1500  ├── BAT
+ RANGE, VDD18 ── chg_range ── GB ─────────────────┴─ GB ─┤ sense 1, cascode,   │
+    (VDDOK: low range while VDD18 is absent)             │ equaliser           │
+ VCTL ── chg_mon ── VSET = VCTL or VCTL/5 (PRE)          └──────┬──────────────┘
+         PRE, TERM, RCH comparators                             │
+ VSET ── chg_iset (R_SET, min-select) ── GA                     │
+             ^ VCVL                 ^ ISNS ─────────────────────┘
+ VREF ── chg_cv (divider on BAT, taps VPRET, VRCHT) ─┘
+ VDD18 ── chg_ifc ── CLK18, RESETN18, PRE18, TERM18, RCH18, DPM18 out; HOLD18 in
 ```
 
 ## Results
