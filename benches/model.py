@@ -55,6 +55,23 @@ SOFT_FIRST_STOP = 120e-6
 SMOOTH_STEP_10_90 = 0.6084
 
 # link-off table: input levels from 0 V to below a 4.2 V cell, and the top of the input range
+# charge-cycle block runs: precharge switch at a deep cell, cell ramps through the precharge and
+# recharge thresholds, sense ramps through a tenth of VCTL at each end of its range
+MON_TAP_LEVELS = (200, 1000)
+MON_DEEP_CELL = 2.0
+MON_PRE_CELL, MON_PRE_SPAN = 2.8, 0.45
+MON_RCH_CELL, MON_RCH_SPAN = 4.16, 0.12
+MON_TERM_VCTL = {"low": 0.2, "high": 1.0}
+MON_TERM_SPAN = 0.5
+
+# comparisons with the whole charger's own precharge and termination runs (the mon bench), whose
+# termination ramps run with VREF at 0.9 V and the cell behind 5 ohm
+CYCLE_POINTS = {"low": (0.2, 0), "high": (1.0, 1)}
+TERM_VREF = 0.9
+TERM_CELL_START = 3.0
+TERM_CELL_STOP = 3.3
+TERM_BISECTIONS = 24
+
 OFF_CELL = 4.2
 OFF_LEVELS = [0.0, 0.35, 0.7, 1.05, 1.4, 1.75, 2.1, 2.45, 2.8, 3.15, 3.5, 3.85, 4.1, 5.5]
 OFF_HOLD = 40e-6
@@ -424,17 +441,15 @@ PARAMETERS = [
     "cv_vref_v", "cv_point_v", "cv_level_v", "cv_gain", "cv_divider_a", "release_s", "pulloff_s",
     "soft_delay_s", "soft_rise_s", "soft_vsel_v", "soft_fixed_s", "soft_knee_v",
     "rev_on_v", "rev_off_v", "vdd18_on_v", "iq_a",
+    "pre_tap", "pre_offset_v", "pre_rise_v", "pre_fall_v", "rch_fall_v", "rch_hysteresis_v",
+    "term_tap", "term_offset_v", "term_hysteresis_v",
 ] + [f"off_vin_v_{index}" for index in range(len(OFF_LEVELS))] \
   + [f"off_drain_a_{index}" for index in range(len(OFF_LEVELS))] \
   + [f"off_iin_a_{index}" for index in range(len(OFF_LEVELS))]
 
 
-# charge cycle at the design's nominal thresholds, until chg_mon and HOLD in chg_link have block runs
-CYCLE_NOMINAL = {
-    "pre_tap": 0.2, "pre_offset_v": 0.0, "pre_rise_v": 2.6, "pre_fall_v": 2.5,
-    "rch_fall_v": 4.10, "rch_hysteresis_v": 0.02,
-    "term_tap": 0.1, "term_offset_v": 0.0, "term_hysteresis_v": 1e-3, "hold_off_s": 1e-6,
-}
+# the delay of HOLD has no block run yet and keeps its design value
+CYCLE_NOMINAL = {"hold_off_s": 1e-6}
 
 
 def write_parameters(path, values, corner):
@@ -447,7 +462,7 @@ def write_parameters(path, values, corner):
             if not math.isfinite(values[name]):
                 raise BenchError(f"{name} is {values[name]}")
             handle.write(f"{name} {values[name]:.9e}\n")
-        handle.write("# charge cycle: nominal design values until the block runs of chg_mon and chg_link provide them\n")
+        handle.write("# delay of HOLD: design value, no block run yet\n")
         for name, value in CYCLE_NOMINAL.items():
             handle.write(f"{name} {value:.9e}\n")
 
@@ -520,6 +535,36 @@ def soft_stop(first_half, drive):
     return SOFT_START + 2.0 * first_half * max(1.0, 0.6 / drive + 0.4)
 
 
+def cycle_blocks(folder, settings):
+    """Precharge tap, cell thresholds and termination tap from block runs of chg_mon, with the
+    cv divider's taps and the bias."""
+    vdd = settings["vdd"]
+    terms = {}
+    for side, vctl in MON_TERM_VCTL.items():
+        tenth = 0.1 * vctl
+        terms[f"term_{side}_vctl"] = vctl
+        terms[f"term_{side}_start"] = f"{(1 + MON_TERM_SPAN) * tenth:.6g}"
+        terms[f"term_{side}_span"] = f"{2 * MON_TERM_SPAN * tenth:.6g}"
+    names = [f"vset_at_{level}" for level in MON_TAP_LEVELS] + [f"pre_at_{level}" for level in MON_TAP_LEVELS]
+    taps = run_deck(folder, "blocks_mon", deck("model_mon.sp", dict(
+        settings, **terms, tap_levels=" ".join(str(level) for level in MON_TAP_LEVELS),
+        deep_cell=MON_DEEP_CELL, pre_cell=MON_PRE_CELL, pre_span=MON_PRE_SPAN, rch_cell=MON_RCH_CELL,
+        rch_span=MON_RCH_SPAN)), names)
+    for level in MON_TAP_LEVELS:
+        if taps[f"pre_at_{level}"] < 0.5 * vdd:
+            raise MeasureError(f"PRE is not asserted with the cell at {MON_DEEP_CELL} V and VCTL {level} mV")
+    values = precharge_tap([(1e-3 * level, taps[f"vset_at_{level}"]) for level in MON_TAP_LEVELS])
+
+    def sweep(name, sweep_name):
+        table = read_table(os.path.join(folder, name))
+        return column(table, "time_s"), column(table, sweep_name), column(table, "flag_v"), vdd
+
+    values.update(cell_thresholds(CV_VREF, sweep("block_pre.dat", "cell_v"), sweep("block_rch.dat", "cell_v")))
+    values.update(termination([(vctl,) + sweep(f"block_term_{side}.dat", "sense_v")
+                               for side, vctl in MON_TERM_VCTL.items()]))
+    return values
+
+
 def characterise(folder, header, netlist, vdd, vdd18):
     settings = {
         "header": header, "netlist": netlist, "root": ROOT, "vdd": vdd, "vdd18": vdd18,
@@ -587,6 +632,8 @@ def characterise(folder, header, netlist, vdd, vdd18):
         OFF_HOLD, len(OFF_LEVELS))
     values.update(off_table(held, OFF_CELL, means["input"], means["rail"], means["cell"]))
 
+    values.update(cycle_blocks(folder, settings))
+
     # soft start from whole-charger transients on the high range
     figures = {}
     fit = []
@@ -607,6 +654,78 @@ def characterise(folder, header, netlist, vdd, vdd18):
     values["soft_vsel_v"] = drive
     values.update(soft_start_fit(fit))
     return values, settings, figures, first_half
+
+
+def mon_deck(settings):
+    """The mon bench's own deck on the run's models and netlist."""
+    path = os.path.join(BENCHES, "mon.sp")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such deck")
+    with open(path) as handle:
+        title, *lines = handle.read().splitlines()
+    body = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            line = f'.include "{os.path.join(ROOT, words[1])}"'
+        body.append(line)
+    return "\n".join([title, f'.include "{settings["header"]}"', f'.include "{settings["netlist"]}"'] + body) + "\n"
+
+
+def term_threshold(probe, low, high, steps):
+    """Current at the cell level where TERM first asserts between low (clear) and high (asserted),
+    by bisection; probe(bat) gives (asserted, current) for a cell moved there from cc."""
+    if probe(low)[0]:
+        raise MeasureError(f"TERM is already asserted at {low:.4g} V")
+    if not probe(high)[0]:
+        raise MeasureError(f"TERM is not asserted at {high:.4g} V")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if probe(middle)[0]:
+            high = middle
+        else:
+            low = middle
+    return probe(high)[1]
+
+
+def compare_cycle(folder, settings, image, parameters, log):
+    """Precharge current and termination threshold, model against the whole charger."""
+    names = [f"precharge_{side}_{name}" for side in CYCLE_POINTS for name in ("ma", "pre_v")]
+    charger = run_deck(folder, "charger_mon", mon_deck(settings), names)
+    thresholds = measure.mon(folder)
+    figures, precharge_errors, term_errors = {}, [], []
+    for side, (vctl, range_level) in CYCLE_POINTS.items():
+        if charger[f"precharge_{side}_pre_v"] < 0.5 * settings["vdd"]:
+            raise MeasureError(f"PRE is not asserted in the whole charger's {side} precharge point")
+        pins = {"vin": settings["vdd"], "bat": MON_DEEP_CELL, "vctl": vctl, "vref": CV_VREF,
+                "vdd18": settings["vdd18"], "range": range_level}
+        model, pre = run_model(image, parameters, pins, log, names=("ibat_a", "pre"))
+        if pre != 1:
+            raise BenchError(f"the model's PRE is not asserted at its {side} precharge point")
+        transistors = 1e-3 * charger[f"precharge_{side}_ma"]
+        precharge_errors.append(relative_error_pct(model, transistors))
+        figures[f"precharge_{side}_model_ma"] = 1e3 * model
+        figures[f"precharge_{side}_transistors_ma"] = 1e3 * transistors
+
+        # the cell starts in cc, which clears TERM, and each probe moves it towards the cv point
+        start = dict(pins, bat=TERM_CELL_START, vref=TERM_VREF)
+        first, term = run_model(image, parameters, start, log, names=("ibat_a", "term"))
+        if term != 0 or first <= 0:
+            raise BenchError(f"the model's {side} termination probe does not start in cc with TERM clear")
+
+        def probe(bat):
+            current, flag = run_model(image, parameters, dict(start, probe_bat=bat), log,
+                                      names=("probe_ibat_a", "probe_term"))
+            return flag == 1, current
+
+        model = term_threshold(probe, TERM_CELL_START, TERM_CELL_STOP, TERM_BISECTIONS)
+        transistors = 1e-6 * thresholds[f"term_{side}_ua"]
+        term_errors.append(relative_error_pct(model, transistors))
+        figures[f"term_{side}_model_ua"] = 1e6 * model
+        figures[f"term_{side}_transistors_ua"] = 1e6 * transistors
+    figures["precharge_error_pct"] = worst(precharge_errors)
+    figures["term_error_pct"] = worst(term_errors)
+    return figures
 
 
 def compare(folder, settings, values, image, parameters, first_half):
@@ -676,6 +795,8 @@ def compare(folder, settings, values, image, parameters, first_half):
         figures[f"{name}_half_model_us"] = 1e6 * model_half
         figures[f"{name}_half_transistors_us"] = 1e6 * times["half_s"]
     figures["soft_start_error_pct"] = worst(errors)
+
+    figures.update(compare_cycle(folder, settings, image, parameters, log))
 
     # link-off drain at steady inputs part-way up
     drain = run_deck(folder, "charger_drain", deck("model_drain.sp", dict(

@@ -8,10 +8,11 @@ module model_point;
   localparam real PERIOD = 73.75;
   localparam real SAMPLE_DELAY = 200.0;
 
-  real vin, bat, gnd, vdd18, vctl, vref;
+  real vin, bat, gnd, vdd18, vctl, vref, probe_bat;
   real ibat, iin;
   logic range_pin, vg1;
   integer range_value, link_value, pulse;
+  logic probe;
 
   chg_model dut (
     .vin(vin), .bat(bat), .gnd(gnd), .vdd18(vdd18), .range(range_pin),
@@ -69,6 +70,9 @@ module model_point;
     range_pin = range_value[0];
     if (!$value$plusargs("link=%d", link_value))
       link_value = 1;
+    probe = $test$plusargs("probe_bat=");
+    if (probe)
+      real_plusarg("probe_bat", probe_bat);
     if (link_value != 0 && link_value != 1)
       $fatal(1, "model_point: +link must be 0 or 1");
 
@@ -111,8 +115,21 @@ module model_point;
         half_time = change_time[index] - first_pulse;
     $display("ibat_a = %.9e", ibat);
     $display("iin_a = %.9e", iin);
+    $display("pre = %0d", dut.pre);
+    $display("term = %0d", dut.term);
     if (ibat > 0.0 && half_time >= 0.0)
       $display("half_time_s = %.9e", 1.0e-9 * half_time);
+
+    // the cell moved to a second level from the first, whose flag states it keeps through
+    // their hysteresis
+    if (probe) begin
+      bat = probe_bat;
+      #(SAMPLE_DELAY);
+      if (ibat != ibat)
+        $fatal(1, "model_point: the current at the probe level is NaN");
+      $display("probe_ibat_a = %.9e", ibat);
+      $display("probe_term = %0d", dut.term);
+    end
     $finish;
   end
 

@@ -319,12 +319,14 @@ def test_charge(charge_image, params, capsys):
     assert float(rows[-1][0]) == pytest.approx(float(figures["total_time_s"]))
     assert float(rows[-1][2]) < 0.4e-3
 
-    # precharge from the 2.0 V cell, at a fifth of the cc current, until the 2.6 V threshold
+    # precharge from the 2.0 V cell, at a fifth of the cc current, until the rising threshold at 1.2 V
+    threshold = read_params(params)["pre_rise_v"]
+    assert 2.5 < threshold < 2.7
     assert rows[1][4] == "1" and float(rows[1][1]) == pytest.approx(2.0, abs=0.01)
     precharge = [row for row in rows[1:] if row[4] == "1"]
     assert len(precharge) == float(figures["precharge_time_s"]) > 10
     assert all(float(row[2]) == pytest.approx(0.2 * float(figures["cc_current_a"]), rel=0.02) for row in precharge)
-    assert float(precharge[-1][1]) < 2.6 < float(rows[len(precharge) + 1][1])
+    assert float(precharge[-1][1]) < threshold < float(rows[len(precharge) + 1][1])
     assert all(row[4] == "0" for row in rows[len(precharge) + 1:])
 
 

@@ -188,10 +188,10 @@ def test_write_parameters(tmp_path):
     assert float(pairs["rset_ohm"]) == 1.0
     assert float(pairs[model.PARAMETERS[-1]]) == float(len(model.PARAMETERS))
     assert "off_drain_a_13" in pairs and "drain_a" not in pairs
-    assert [line for line in lines if "nominal" in line] == [
-        "# charge cycle: nominal design values until the block runs of chg_mon and chg_link provide them"]
-    assert float(pairs["pre_rise_v"]) == 2.6 and float(pairs["pre_fall_v"]) == 2.5
-    assert float(pairs["rch_fall_v"]) == 4.1 and float(pairs["term_tap"]) == 0.1
+    assert [line for line in lines if "design value" in line] == ["# delay of HOLD: design value, no block run yet"]
+    assert float(pairs["hold_off_s"]) == 1e-6
+    assert float(pairs["pre_rise_v"]) == model.PARAMETERS.index("pre_rise_v") + 1
+    assert float(pairs["term_tap"]) == model.PARAMETERS.index("term_tap") + 1
 
 
 def typical_case():
@@ -204,7 +204,7 @@ def typical_case():
     return values
 
 
-def test_typical_case_holds_the_nominal_cycle_values():
+def test_typical_case_holds_the_nominal_hold_delay():
     values = typical_case()
     assert {name: values[name] for name in model.CYCLE_NOMINAL} == model.CYCLE_NOMINAL
 
@@ -225,7 +225,8 @@ def test_written_parameters_run_the_model(tmp_path):
 def test_cc_vref_keeps_fast_charge(vdd, vref):
     cell = vdd - model.HEADROOM
     assert model.cc_vref(cell) == vref
-    assert cell > model.CYCLE_NOMINAL["pre_rise_v"] * vref / model.CV_VREF + 0.1
+    # 2.675 V is the highest rising precharge threshold that its row allows
+    assert cell > 2.675 * vref / model.CV_VREF + 0.1
 
 
 def test_write_parameters_missing_key_fails(tmp_path):
@@ -686,3 +687,68 @@ def test_hold_never_rises_fails():
     time, hold, current, high = hold_step(2e-6)
     with pytest.raises(MeasureError, match="no rise"):
         model.hold_off_time(time, hold * 0.0, current, high)
+
+
+# charge-cycle comparisons
+
+def test_mon_deck_runs_the_mon_bench_on_the_given_models():
+    text = model.mon_deck({"header": "/runs/header.spice", "netlist": "/runs/cells.spice"})
+    lines = text.splitlines()
+    with open(os.path.join(model.BENCHES, "mon.sp")) as handle:
+        assert lines[0] == handle.readline().rstrip("\n")
+    assert lines[1:3] == ['.include "/runs/header.spice"', '.include "/runs/cells.spice"']
+    includes = [line.split('"')[1] for line in lines[3:] if line.lower().startswith(".include")]
+    assert includes and all(os.path.isabs(path) and os.path.isfile(path) for path in includes)
+    assert "tran" in text and text.rstrip().endswith(".end")
+
+
+def test_mon_deck_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BENCHES", str(tmp_path))
+    with pytest.raises(model.BenchError, match="no such deck"):
+        model.mon_deck({"header": "h", "netlist": "n"})
+
+
+def linear_cell(threshold):
+    """A cell whose current falls 1 mA/V from 100 uA at 3.0 V, with TERM below threshold amperes."""
+    def probe(bat):
+        current = 100e-6 - 1e-3 * (bat - 3.0)
+        return current < threshold, current
+    return probe
+
+
+@pytest.mark.parametrize("threshold", [50e-6, 20e-6])
+def test_term_threshold_known_answer(threshold):
+    found = model.term_threshold(linear_cell(threshold), 3.0, 3.1, 24)
+    assert found == pytest.approx(threshold, abs=1e-9)
+    assert found < threshold
+
+
+def test_term_threshold_asserted_at_the_start_fails():
+    with pytest.raises(MeasureError, match="already asserted"):
+        model.term_threshold(linear_cell(200e-6), 3.0, 3.1, 24)
+
+
+def test_term_threshold_never_asserted_fails():
+    with pytest.raises(MeasureError, match="not asserted"):
+        model.term_threshold(linear_cell(-1.0), 3.0, 3.1, 24)
+
+
+def test_model_probe_keeps_term_clear_until_the_threshold(tmp_path):
+    path = str(tmp_path / "chg_model.params")
+    values = typical_case()
+    model.write_parameters(path, values, "tt")
+    image = model.compile_model(str(tmp_path))
+    log = str(tmp_path / "model_point.log")
+    pins = {"vin": 5.0, "vctl": 0.2, "vref": 0.9, "vdd18": 1.8, "range": 0, "bat": 3.0}
+    current, term = model.run_model(image, path, pins, log, names=("ibat_a", "term"))
+    assert term == 0 and current == pytest.approx(0.5e-3, rel=0.02)
+
+    def probe(bat):
+        found, flag = model.run_model(image, path, dict(pins, probe_bat=bat), log,
+                                      names=("probe_ibat_a", "probe_term"))
+        return flag == 1, found
+
+    # the sense voltage falls below a tenth of VCTL: 500 x 20 mV over R_SET, less the divider
+    sense = values["term_tap"] * 0.2 + values["term_offset_v"]
+    expected = 500 * sense / values["rset_ohm"] * (1 + values["copy_error_low"]) - values["cv_divider_a"]
+    assert model.term_threshold(probe, 3.0, 3.3, 20) == pytest.approx(expected, rel=0.02)
