@@ -638,6 +638,20 @@ Cell voltage probed through the precharge hysteresis
    moves the cell only as it charges, and bisects only where that does not settle (cv). The run
    checks that precharge ends within 20 mV below the threshold.
 
+Charge-cycle parameters from block runs
+   The model took its precharge tap, cell thresholds and termination tap from design values. A
+   block run of chg_mon with the bias and the cv divider now gives them at each corner: VSET at
+   VCTL 0.2 and 1.0 V with the cell at 2.0 V, slow ramps of the cell through the precharge and
+   recharge thresholds, and ramps of the sense voltage through a tenth of VCTL at both ends of
+   its range. At the typical corner the run reads a precharge tap of 0.2000, thresholds of 2.609 V
+   rising and 2.512 V falling, recharge at 4.097 V with 16 mV of hysteresis, and a termination
+   tap of 0.0985 with -48 uV of offset (model bench, schematic). The model_precharge and
+   model_term rows compare the model with the mon bench's own deck on the whole charger. At the
+   typical corner they read -0.78 % (0.0984 against 0.0992 mA on the low range) and 0.68 %
+   (983 against 977 uA on the high range, 47.65 against 47.72 uA on the low range). The delay
+   from HOLD to the current cut keeps its design value of 1 us, because no block run measures
+   it.
+
 Charge-cycle interface
 ----------------------
 
