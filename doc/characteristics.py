@@ -72,6 +72,10 @@ ROWS = [
      "model", "soft_start_error_pct", "%", "model and " + EXTRACTED, "model_soft_start"),
     ("Model against transistors, link off", "cell current with VIN held at 0, 2 and 3.6 V, 4.2 V cell",
      "model", "drain_error_pct", "%", "model and " + EXTRACTED, "model_drain"),
+    ("Model against transistors, precharge", "cell at 2.0 V, VCTL 0.2 V low range and 1.0 V high range",
+     "model", "precharge_error_pct", "%", "model and " + EXTRACTED, "model_precharge"),
+    ("Model against transistors, termination", "cell current at which TERM asserts, VCTL 0.2 V low range "
+     "and 1.0 V high range", "model", "term_error_pct", "%", "model and " + EXTRACTED, "model_term"),
     ("VDD18 loss", "VDD18 and RANGE to 0 V in 100 ns at 10 mA on the high range, until the low range's "
      "current", "range", "vdd18_loss_us", "us", EXTRACTED, "range_vdd18_loss"),
     ("VDDOK threshold", "VDD18 at which VDDOK rises on a slow ramp after the loss", "range", "vddok_on_v",

@@ -304,8 +304,18 @@ as the sign-off, chg_core as its merged extraction.
    * - iq_a and the off_* table
      - supply currents of the blocks in these runs, and every block in its off state with VIN
        held at levels from 0 V up to the cell and at 5.5 V
+   * - pre_tap, pre_offset_v
+     - chg_mon with chg_bias and chg_cv, the cell at 2.0 V, VSET at VCTL 0.2 and 1.0 V
+   * - pre_rise_v, pre_fall_v, rch_fall_v, rch_hysteresis_v
+     - the same blocks, the cell ramped from 2.8 V to 2.35 V and back over 200 us each way, and
+       from 4.16 V to 4.04 V and back over 400 us each way, VREF 1.2 V
+   * - term_tap, term_offset_v, term_hysteresis_v
+     - the same blocks, ISNS ramped from 1.5 to 0.5 times a tenth of VCTL and back over 400 us
+       each way, at VCTL 0.2 and 1.0 V
    * - ratio_low, ratio_high, cv_vref_v, cv_level_v
      - the design ratios and the conditions of the cv run, written by the bench
+   * - hold_off_s
+     - a design value of 1 us, with no block run yet
 
 The parameters of the last sign-off run:
 
@@ -315,7 +325,11 @@ The bench then runs the model in Icarus and the whole charger in ngspice at 0.5 
 range and 10 mA on the high range, each with VCTL set from that corner's R_SET, 0.8 V of
 headroom at the pins and VREF at 1.5 V, and prints the difference of the two cc currents (model
 rows of the characteristics). It also runs the model at VCTL 0.2 V against 500 x 0.2 V / 200 kohm,
-the figure that the planted R_SET length fault moves.
+the figure that the planted R_SET length fault moves. For the charge cycle it runs the mon bench's
+own deck on the whole charger and compares the precharge current (cell at 2.0 V, VCTL 0.2 V on the
+low range and 1.0 V on the high range) and the cell current at which TERM asserts with the
+model's. The model's termination current is found by bisecting the cell level to which the model
+moves from cc, so TERM is judged on its asserting edge as in the whole charger's ramp.
 
 tests/model/tb_chg_model.sv checks the model against its parameter file for link on, cc on both
 ranges, the headroom limit, cv, the REV hysteresis, the range latch, link off with VG1 resting
