@@ -122,6 +122,8 @@ the setting and the well holds VHI at VIN. TERM is asserted while V(ISNS) lies b
 is while the cell current is below a tenth of its setting, so the threshold follows VCTL and
 R_SET. RCH is asserted while the cell lies below 4.10 V, with about 20 mV of hysteresis. The
 comparators and both dividers run while EN is high, and their outputs are low while EN is low.
+After EN rises the outputs stay low for about 0.6 us while the comparators settle (0.57 us at
+the fast corner, stress bench).
 The characteristics give each threshold with its min, typical and max over the corners and 30
 mismatch samples.
 

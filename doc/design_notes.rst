@@ -541,6 +541,50 @@ No-input node of chg_iset below GND
    before). The pull-up is small and noinput carries 20 fF, so the gate charge of EN lifts it
    only 14 mV above VHI at release.
 
+Stack midpoints of chg_mon at the enable edge
+   The stress bench read 10.43 V gate to source on XPREN4A of chg_mon at 5.198 us, 0.11 us after
+   the first enable edge. While EN is low the mirror gate premirror rests near 0.24 V, and it
+   rises by about 0.9 V as the tail comes up. In the kit's quasi-static charge model each 2/20
+   device of a stack draws part of its channel charge through the shared midpoint, whose own
+   junctions hold about 1 fF. The midpoint pren4s1 followed the gate until both devices
+   saturated, which removed their channel capacitance from the node, and then ran up to 11.8 V.
+   The diode side (pren3s1) reached 7.4 V, a midpoint of the termination output stack 3.1 V and
+   the midpoint of the termination hysteresis sink 7.0 V (5.8 V gate to source on XTERMH2A).
+   chg_mon alone, driven by the port waveforms of that run, gave 11.4 to 11.5 V on XPREN4A with
+   gear and with trapezoidal integration, and with a 0.2 ns step, so the figure is not an
+   integration error. Every stack midpoint and every switched sink node now carries a 35 fF MIM
+   capacitor (4 by 4 um), and none of their devices appears among the worst stresses of the
+   stress bench.
+
+Comparator stage nodes past the rails at the enable edge
+   The first-stage holds (XPREO1, XRCHO1, XTERMO1) were released by enb and the second-stage
+   pull-ups (XPREO2, XRCHO2, XTERMO2) by EN, within a nanosecond of the edge. Each pull-up left
+   its channel charge on its output, 0.18 V above VIN. The termination pair turned on 0.1 us
+   later and its drain charge pulled termfirst to -0.48 V, 5.99 V gate to drain on XTERMN5.
+   The holds now follow EN through RC delays (0.8 Mohm and 0.2 pF for the first stages, 1.6 Mohm
+   and 0.2 pF for the pull-ups), so the first stages are held while the tails come up, and both
+   turn off slowly enough to return their charge to the rail. At the fast corner the first
+   stages are released 0.28 us and the pull-ups 0.52 us after EN rises. The pull-ups let go last,
+   because a first stage that rises while its output is held only by the second-stage current
+   source lifted that output about 80 mV above VIN through the gate of the second stage. A device
+   beside each RC sets the hold at once when EN falls. Without it the pull-ups came on after
+   pbias had risen, and the second-stage outputs went 0.4 V above VIN at pull-off.
+
+   After both changes the stress bench (fast corner, extracted chg_core, schematic of the other
+   blocks) reads at most 5.82 V in chg_mon, against 10.43 V before, and the stack midpoints stay
+   below 1.3 V. The worst device is XRCHN5, 5.82 V gate to drain at 7.76 us (its worst was
+   5.81 V before). After the first enable the cv divider tap VRCHT falls from near the cell
+   voltage to its divided level over about 3 us. The recharge tail current is spent on the
+   common node, which the 600 um2 gate of XRCHP2 drags down with VRCHT, so the mirror carries no
+   current and the same gate pulls rchfirst to -0.32 V. The termination pair sees 5.55 V gate to bulk while tenth
+   lies 55 mV below GND after pull-off (XTERMP1) and while ISNS lies below GND (XTERMP2), as
+   before. Every other device of chg_mon stays within 5.52 V.
+
+   The mon bench at the typical corner without mismatch reads the same precharge currents,
+   precharge rise threshold (2.6088 V), recharge thresholds and termination currents as before,
+   within 0.01 % and 0.1 mV. The precharge hysteresis grew from 96.4 to 100.5 mV (falling
+   threshold 2.5084 V against 2.5125 V). Mismatch samples and the other corners were not run.
+
 Rail-level glitches at the fast corner
    With VIN at exactly 5.5 V, every node that couples a few millivolts past a rail puts a device
    over 5.5 V. After the fixes above the largest in these blocks are 60 mV in chg_cv (pbias
