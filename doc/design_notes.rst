@@ -94,6 +94,26 @@ Right half-plane zero
    The Miller capacitor alone left a right half-plane zero at the gm of the second stage over
    the capacitance. A 150 kohm resistor in series moves it into the left half-plane.
 
+First stage wound up while the divider came down
+   Once chg_mon was added, the charge bench at the slow corner with a 4.5 V input stopped with
+   no cv phase, because the current tapered only after the pulses had stopped (schematic blocks,
+   extracted core). While EN is low the divider foot is open and every tap sits at the cell
+   voltage. The recharge pair's 600 um2 gate on VRCHT, 19 kohm above the tap, then held the tap
+   above VREF for 7.8 us after EN, against 1.0 us before chg_mon (40 us runs of the same deck).
+   Over that time the first stage rose to about 2.8 V, and with the cell 20 mV below the cv
+   point it came back down only at the pace of a few millivolts of error. VCVL crossed VCTL
+   (0.5 V) about 90 us into the run instead of about 28 us, and the current followed some 60 us
+   late. Two changes went in. The recharge pair's body moved to VIN (see Charge cycle), which
+   took the time above VREF to 3.2 us, but on its own left 5.3 us of cv against the 20 us of the
+   row, with a soft start of 136 us. The clamps of VCVL and of the first stage now also let go
+   only after a delay, two bias units in series charging 0.47 pF to an inverter threshold, and
+   they clamp again at once when EN falls. In a 40 us run of the same deck the tap now lies above
+   VREF for 3.2 us after EN and the clamps let go 3.4 us after EN, only 0.2 us later. Released
+   from 0 V with the tap settled, VCVL rises to about 1.2 V within 2 us. The charge bench at the slow corner with a 4.5 V input now reads 50.6 us of cv, a soft start
+   of 81.7 us and 4.2207 V held, against 47.1 us, 96.9 us and 4.2189 V before chg_mon (schematic
+   blocks, extracted core). The stability bench at the typical corner reads the same margins
+   before and after both changes (current loop 60.6, cv loop 58.6 and equaliser 85.5 degrees).
+
 Detector and link
 -----------------
 
@@ -462,6 +482,17 @@ Recharge threshold at the edge of its row
    0.75 mV/us. The pair is now 600 um2 a side (two 20/15 devices), and the ramp runs from 4.16 V
    to 4.04 V over 400 us each way (0.3 mV/us).
 
+Recharge pair pulled the cv divider at enable
+   The recharge pair first had its body on its common source. After EN rises the 1 uA tail takes
+   several microseconds to lift that node across the pair's gate capacitance, and the rise coupled
+   into VRCHT and the cv tap below it, which held the tap about 0.3 V above its final level for
+   several microseconds (charge bench, slow corner, 4.5 V input). The pair's body is now on VIN,
+   as the termination pair's is, so the moving node reaches the gate only through the channel.
+   The pair is the same on both sides, so the threshold moves only with the body effect on the
+   mismatch. The mon bench at the typical corner without mismatch reads the recharge threshold at
+   4.0969 V falling and 4.1131 V rising, against 4.0969 V and 4.1134 V with the body on the common
+   source. The 30-sample runs of the recharge_threshold row were not made.
+
 Current loop margin with the termination pair on ISNS
    The 3200 um2 gate of the termination pair sits on ISNS beside R_SET, which adds a pole to the
    current loop. Its phase margin fell from 64.4 to 60.6 degrees at tt (stability bench, schematic
@@ -708,6 +739,23 @@ Hold bench
    its value 33.6 us (typical) and 49.5 us (slow) later. 80 us after the hold it lies 0.0001%
    (typical) and -0.85% (slow) from its value before (schematic, core extraction). At the fast
    corner the figures are 0.28 us, -1.84 uA, 26.6 us and -0.0004%.
+
+Hold return read against the soft start's overshoot
+   With chg_mon added the hold_return row read -3.51 % at the slow corner, against -0.85 % before
+   (hold bench, schematic blocks, extracted core). The current does return, and it is the value
+   before the hold that is high. At the slow corner the first soft start overshoots its settled
+   level by about 4 % some 62 to 66 us into the run, and the bench takes the value before the
+   hold from 65 to 70 us. The wind-up of the cv amplifier at enable (see cv amplifier) started
+   the current about 4 us later, which moved the peak into that window. The peak of the return
+   itself also rose from 10.35 to 10.57 mA with chg_mon in place. The termination pair's gate on
+   ISNS is the likely cause, but no run isolated it. A 500 kohm resistor in front of that gate
+   raised the peak to 10.64 mA, because the gate's charge then reached ISNS later, and it was not
+   kept. With the recharge pair's body on VIN and the release delay, the bench reads -3.00 %
+   (10.41 mA before the hold, 10.11 mA at the end). The same circuit with HOLD18 moved to 130 to
+   160 us and the run taken to 240 us reads 10.106 mA before the hold and -0.087 % after it, so
+   the return is complete 80 us after the hold. The row stays unmet at the slow corner until the
+   overshoot of the soft start is lowered or the value before the hold is taken after the start
+   has settled.
 
 PRE judged in the link-off run of the model bench
    The link-off deck of the model bench first failed whenever PRE read as asserted, like the

@@ -46,8 +46,20 @@ XRD clamp GND GND sky130_fd_pr__res_high_po w=0.35 l=300 $ 300 kohm, 0.45 V at t
 * VCVL starts from 0 V, so a full cell gets no current while the amplifier settles. The first
 * stage output is held low with it, because left floating it sat near 2 V and VCVL then took
 * tens of microseconds to rise even with the cell far below the cv point.
-XMO VCVL enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
-XMOF first enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XMO VCVL park GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XMOF first park GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* release delay
+* The clamps let go a few microseconds after EN, once the divider has come down from the cell
+* voltage. The gate of the recharge pair on the divider keeps the tap above VREF for about 3 us at
+* the slow corner, and a first stage released at EN winds up over that time and then holds VCVL
+* at 0 V for tens of microseconds with the cell just below the cv point.
+XMDP1 delay1 pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5 $ two bias units in series, about 0.2 uA
+XMDP2 ready pbias delay1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
+XMDR ready enb GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XCDL ready GND sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1 mult=1 $ 0.47 pF, about 3.5 us to the inverter threshold at the slow corner
+XMWP park ready VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
+XMWN park ready GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=1 mult=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * miller compensation
 XRZ first zero GND sky130_fd_pr__res_high_po w=0.35 l=150 $ above 1/gm of xmn6, so the zero sits in the left half-plane

@@ -51,8 +51,8 @@ XPREO2 presecond EN VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=1 mult=1 ad
 
 * recharge, first stage high while vrcht lies below vref
 XRCHT rchcommon pbias VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 m=1 mult=1 ad=1 as=1 pd=5 ps=5
-XRCHP1 rchmirror VREF rchcommon rchcommon sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 m=2 mult=2 ad=10 as=10 pd=41 ps=41 $ 600 um2 a side, because the offset counts 3.4 times at the cell
-XRCHP2 rchfirst VRCHT rchcommon rchcommon sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 m=2 mult=2 ad=10 as=10 pd=41 ps=41
+XRCHP1 rchmirror VREF rchcommon VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 m=2 mult=2 ad=10 as=10 pd=41 ps=41 $ 600 um2 a side, because the offset counts 3.4 times at the cell
+XRCHP2 rchfirst VRCHT rchcommon VIN sky130_fd_pr__pfet_g5v0d10v5 w=20 l=15 m=2 mult=2 ad=10 as=10 pd=41 ps=41 $ body on vin, so the rise of rchcommon after EN does not reach the cv divider through the gate
 XRCHN3A rchmirror rchmirror rchn3s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XRCHN3B rchn3s1 rchmirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=1 mult=1 ad=1 as=1 pd=5 ps=5
 XRCHN4A rchfirst rchmirror rchn4s1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 m=1 mult=1 ad=1 as=1 pd=5 ps=5
