@@ -113,6 +113,10 @@ First stage wound up while the divider came down
    of 81.7 us and 4.2207 V held, against 47.1 us, 96.9 us and 4.2189 V before chg_mon (schematic
    blocks, extracted core). The stability bench at the typical corner reads the same margins
    before and after both changes (current loop 60.6, cv loop 58.6 and equaliser 85.5 degrees).
+   At the typical corner the charge bench reads -0.15 % cc error, 122.5 us of cc and a soft start
+   of 58.7 us at 5 V, and 90.4 us of cv with 4.2185 V held at 4.5 V. The full-cell enable bench
+   reads -1.52 uA at the typical corner and -0.05 uA at the slow corner, so the fast rise of VCVL
+   after the release lets no current into a full cell.
 
 Detector and link
 -----------------
