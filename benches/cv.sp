@@ -26,19 +26,38 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* coarse sweep over the whole range, then a fine one around its 1 mA crossing
-dc VBATT 4.10 4.30 10m
-let vbat = v(bat)
-let ibat = i(VBATT)
-wrdata cv_coarse.dat vbat ibat
-meas dc coarse find v(bat) when i(VBATT)=1m fall=1
-let low = coarse - 0.007
-let high = coarse + 0.005
-set low = $&low
-set high = $&high
-dc VBATT $low $high 0.5m
-let vbat = v(bat)
-let ibat = i(VBATT)
-wrdata cv.dat vbat ibat
+* The 1 mA crossing is bracketed by halving the battery source's range, each level its own
+* operating point. Under the kit's HSPICE compatibility every point of the whole charger goes
+* through gmin stepping, in a dc sweep as well, so twelve points cost a fifth of a coarse and a
+* fine sweep. Ten halvings leave 0.2 mV of source between the points either side of the crossing.
+unset appendwrite
+foreach level 4.10 4.30
+  alter VBATT dc = $level
+  op
+  let source = v(cellnode)
+  let vbat = v(bat)
+  let ibat = i(VBATT)
+  wrdata cv_search.dat source vbat ibat
+  set appendwrite
+  unset wr_vecnames
+end
+
+set low = 4.10
+set high = 4.30
+repeat 10
+  let found = ($low + $high)/2
+  set level = $&found
+  alter VBATT dc = $level
+  op
+  let source = v(cellnode)
+  let vbat = v(bat)
+  let ibat = i(VBATT)
+  wrdata cv_search.dat source vbat ibat
+  if ibat > 1e-3
+    set low = $level
+  else
+    set high = $level
+  end
+end
 .endc
 .end

@@ -313,11 +313,24 @@ def well(folder):
 
 
 def cv(folder):
-    # the coarse sweep must cross 1 mA on its own, so a cv loop that never lets go fails here
-    coarse = read_table(os.path.join(folder, "cv_coarse.dat"))
-    crossing(column(coarse, "vbat"), column(coarse, "ibat"), 1e-3, "fall")
-    fine = read_table(os.path.join(folder, "cv.dat"))
-    return {"vbat_v": float(crossing(column(fine, "vbat"), column(fine, "ibat"), 1e-3, "fall"))}
+    """Battery voltage at which the current falls through 1 mA, read off the points of a search
+    that brackets the crossing. The lowest point must lie above 1 mA and the highest below, so a
+    cv loop that never lets go fails, and the points either side of the crossing must lie within
+    0.5 mV of source of each other."""
+    table = read_table(os.path.join(folder, "cv_search.dat"))
+    order = np.argsort(column(table, "vbat"), kind="stable")
+    source = column(table, "source")[order]
+    vbat = column(table, "vbat")[order]
+    current = column(table, "ibat")[order]
+    if current[0] <= 1e-3 or current[-1] >= 1e-3:
+        raise MeasureError(f"the current runs from {1e3 * current[0]:.3g} to {1e3 * current[-1]:.3g} mA, "
+                           "not down through 1 mA")
+    # a point on 1 mA is the crossing itself
+    below = int(np.nonzero(current <= 1e-3)[0][0])
+    gap = abs(source[below] - source[below - 1])
+    if current[below] < 1e-3 and gap > 0.5e-3:
+        raise MeasureError(f"the points either side of 1 mA lie {1e3 * gap:.3g} mV of source apart")
+    return {"vbat_v": float(crossing(vbat, current, 1e-3, "fall"))}
 
 
 def drain_sweep(folder):

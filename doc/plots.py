@@ -68,13 +68,15 @@ def charge(path):
 
 
 def cv(path):
-    data = table("cv", "cv_coarse.dat")
+    data = table("cv", "cv_search.dat")
+    order = np.argsort(measure.column(data, "vbat"))
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    axes.plot(measure.column(data, "vbat"), 1e3 * measure.column(data, "ibat"), marker=".", linewidth=0.8)
+    axes.plot(measure.column(data, "vbat")[order], 1e3 * measure.column(data, "ibat")[order], marker=".",
+              linewidth=0.8)
     axes.axhline(1.0, color="0.6", linewidth=0.5, linestyle="--")
     axes.set_xlabel("V(BAT) (V)")
     axes.set_ylabel("charge current (mA)")
-    axes.set_title("cv handover, low range limited to 2 mA, battery source swept", fontsize=9)
+    axes.set_title("cv handover, low range limited to 2 mA, battery source searched", fontsize=9)
     finish(figure, "cv", path)
 
 

@@ -388,29 +388,76 @@ def test_startup_missing_column(tmp_path):
         measure.startup(str(tmp_path))
 
 
-def cv_tables(folder, current_of):
-    coarse = np.linspace(4.1, 4.3, 21)
-    fine = np.linspace(4.193, 4.205, 25)
-    write_table(folder / "cv_coarse.dat", {"vbat": coarse, "ibat": current_of(coarse)})
-    write_table(folder / "cv.dat", {"vbat": fine, "ibat": current_of(fine)})
+def cv_search(folder, current_of, halvings=10, cell=1.0):
+    """Points of the bench's search, in the order it visits them, the cell behind its resistance."""
+    levels = [4.10, 4.30]
+    low, high = 4.10, 4.30
+    for _ in range(halvings):
+        level = round((low + high) / 2, 5)
+        levels.append(level)
+        if current_of(level) > 1e-3:
+            low = level
+        else:
+            high = level
+    source = np.array(levels)
+    current = np.array([current_of(level) for level in levels])
+    write_table(folder / "cv_search.dat", {"vin": np.full_like(source, 4.5), "source": source,
+                                           "vbat": source + cell * current, "ibat": current})
+
+
+def cv_knee(source, middle=4.1978):
+    return float(np.clip(1e-3 - (source - middle) * 0.2, 0, 2e-3))
 
 
 def test_cv_crossing(tmp_path):
-    cv_tables(tmp_path, lambda vbat: np.clip(2e-3 - (vbat - 4.195) * 0.2, 0, 2e-3))
-    assert measure.cv(str(tmp_path))["vbat_v"] == pytest.approx(4.2, abs=1e-4)
+    # the knee crosses 1 mA at a source of 4.1978 V, where the cell behind 1 ohm sits 1 mV higher
+    cv_search(tmp_path, cv_knee)
+    assert measure.cv(str(tmp_path))["vbat_v"] == pytest.approx(4.1988, abs=2e-5)
+
+
+def test_cv_crossing_on_a_point(tmp_path):
+    # the first halving lands on the crossing itself
+    cv_search(tmp_path, lambda source: cv_knee(source, 4.2))
+    assert measure.cv(str(tmp_path))["vbat_v"] == pytest.approx(4.201, abs=2e-5)
+
+
+def test_cv_crossing_any_order(tmp_path):
+    cv_search(tmp_path, cv_knee)
+    lines = (tmp_path / "cv_search.dat").read_text().splitlines()
+    for rows in (lines[1:][::-1], lines[1:][1::2] + lines[1:][::2]):
+        (tmp_path / "cv_search.dat").write_text("\n".join([lines[0]] + rows) + "\n")
+        assert measure.cv(str(tmp_path))["vbat_v"] == pytest.approx(4.1988, abs=2e-5)
 
 
 def test_cv_current_that_never_falls(tmp_path):
-    # a cv loop that keeps 0.5 mA flowing above the cv point has no 1 mA crossing in the coarse sweep
-    cv_tables(tmp_path, lambda vbat: np.where(vbat < 4.2, 2e-3, 1.5e-3))
-    with pytest.raises(measure.MeasureError):
+    # a cv loop that keeps 1.5 mA flowing above the cv point has no 1 mA crossing
+    cv_search(tmp_path, lambda source: 2e-3 if source < 4.2 else 1.5e-3)
+    with pytest.raises(measure.MeasureError, match="not down through 1 mA"):
         measure.cv(str(tmp_path))
 
 
-def test_cv_missing_coarse_sweep(tmp_path):
-    cv_tables(tmp_path, lambda vbat: np.clip(2e-3 - (vbat - 4.195) * 0.2, 0, 2e-3))
-    os.remove(tmp_path / "cv_coarse.dat")
-    with pytest.raises(measure.MeasureError):
+def test_cv_current_already_low(tmp_path):
+    cv_search(tmp_path, lambda source: 0.5e-3)
+    with pytest.raises(measure.MeasureError, match="not down through 1 mA"):
+        measure.cv(str(tmp_path))
+
+
+def test_cv_search_too_coarse(tmp_path):
+    # two halvings leave 50 mV between the points either side of the crossing
+    cv_search(tmp_path, cv_knee, halvings=2)
+    with pytest.raises(measure.MeasureError, match="apart"):
+        measure.cv(str(tmp_path))
+
+
+def test_cv_missing_search(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such table"):
+        measure.cv(str(tmp_path))
+
+
+def test_cv_missing_source_column(tmp_path):
+    levels = np.linspace(4.1, 4.3, 12)
+    write_table(tmp_path / "cv_search.dat", {"vbat": levels, "ibat": [cv_knee(v) for v in levels]})
+    with pytest.raises(measure.MeasureError, match="no column"):
         measure.cv(str(tmp_path))
 
 
