@@ -370,8 +370,8 @@ Curves
 
 .. figure:: plots/cv.png
 
-   Charge current against the battery source on the low range, limited to 2 mA, at the typical
-   corner (cv bench).
+   Charge current against V(BAT) on the low range, limited to 2 mA, at the typical corner, at the
+   twelve points of the cv bench's search for the 1 mA crossing.
 
 .. figure:: plots/link.png
 
