@@ -2,6 +2,9 @@ whole charger from link on through cc into cv and link off
 .include spice/chg_top.spice
 .include benches/logic_reset.sp
 
+* KLU takes 7 to 25% less time than the default sparse solver here, and the figures agree
+.option klu
+
 * 5 mA on the high range into a 20 uF cell started 20 mV below the cv point. So near the cv
 * point the current takes about 90 us to settle after the first pulse, then the cell rises
 * 0.25 mV/us. That is far faster than a real cell, so the pin passes the cv point by the lag of

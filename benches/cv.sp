@@ -2,7 +2,7 @@ cv point at 1 mA, battery source searched through the hand-over
 .include spice/chg_top.spice
 .include benches/logic_reset.sp
 
-* KLU takes about a quarter less time than the default sparse solver here, with the same figures
+* KLU takes less time than the default sparse solver here, with the same figures
 .option klu
 
 VVIN vin 0 {vdd}

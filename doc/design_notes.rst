@@ -195,6 +195,37 @@ Port named GND
    ngspice treats a node named GND as the global ground, also as a subcircuit port. Every block
    names its ground port GND, so the blocks must only be used with that port tied to node 0.
 
+Slow cv bench
+   With chg_mon in the charger, every point of the cv bench's dc sweeps went through gmin stepping
+   in the sign-off's runs, which set the HSPICE compatibility that the kit's cells need, and one
+   run of its coarse and fine sweep (46 points) took about 57 s at tt and 4.5 V. The cv bench
+   makes 180 runs, so it was the largest part of the sign-off. The bench now brackets the 1 mA
+   crossing by halving the battery source from 4.10 to 4.30 V in ten operating points after the
+   two ends, which leaves 0.2 mV of source between the points either side of the crossing (the
+   fine sweep had 0.5 mV). A run takes 10 to 18 s. On the extracted core with the schematic rest,
+   at tt 4.5 V, tt 5.5 V, slow 4.5 V and fast 5.5 V, the search gave 4.19785, 4.19792, 4.19823 and
+   4.19706 V against 4.19784, 4.19791, 4.19822 and 4.19706 V from the sweeps, no mismatch.
+
+Slow transients of the whole charger
+   With chg_mon and chg_ifc in the charger, each transient of the whole charger under pulses took
+   2 to 2.5 times as long as before. In the first 12 us of the charge run at tt and 4.5 V
+   (schematic rest, extracted core) the charger took 27690 Newton iterations at 6794 time points,
+   of which 960 were rejected, against 19142 iterations at 5490 points (579 rejected) in the
+   charger as it was before the two blocks. With the clock squarer's input of chg_ifc tied to
+   ground the count fell to 19623 iterations at 5529 points (596 rejected), so the extra time
+   steps come from the clock path that follows VG1 at 13.56 MHz. The rest is the cost of the added
+   devices in every iteration. A capacitor of 2.302 fF (the input capacitance of
+   sky130_fd_sc_hd__inv_1 in the kit's Liberty file at tt, 25 C and 1.80 V) in place of each kit
+   inverter that loads a VDD18 output left the count unchanged, so the benches keep the inverters.
+   In the same 12 us window KLU took 22.3 s against 29.3 s for the default sparse solver at the
+   same iteration count. The charge, link, full_enable, overhead and well benches now use it. In
+   single runs at tt their figures moved by at most 0.003 us (charge times), 0.004 us (pull-off),
+   0.0015 uA (full-cell current and VG1 current) and 1.6 mV (one of the well's forward biases, not
+   the worst), each far inside its row. The mon bench gained only 7% (34.4 s against 32.1 s), and
+   its termination figure on the low range moved from -4.25% to -4.58%, about one 2 us step of its
+   ramp, so it keeps the default solver. The copy bench was not compared back to back and also
+   keeps it.
+
 Model and its block runs
 ------------------------
 

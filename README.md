@@ -142,39 +142,51 @@ installs from the system's packages when iverilog or vvp is missing.
 
 ## Run time
 
-Wall time of one run of each bench inside the CI run of commit 9fc3894 (tt, or fast for drain,
-drain_sweep and stress, slow for headroom, and one mismatch sample for cv, cc_set and full), taken
-from the times its run folder was written. Up to eight ngspice runs of one thread each of the CI
-run shared the 8 cores, and during most of the run up to three more one-thread simulations of
-other work ran beside them, so these times are longer than a bench alone takes. The merged core
-now has 133 instances instead of 21, because the units are split by their drawn sa and sb.
+Time of one ngspice run of each bench on the tree before the cv search (commit c8cd1c8), from
+the writing of its deck to the last write of its log in a `signoff sim BENCH --samples 0` run
+at tt (fast for drain, drain_sweep and stress, slow for headroom, 4.5 V input for cv and
+charge). One or two of these runs went at once, beside four to six one-thread simulations of
+other work on the 8 cores (load average 3 to 6), so a bench alone takes less. The model bench
+is a command and gives the whole `signoff sim` time. The runs column counts the sign-off's runs
+of each bench, corners times samples times `at` points over its rows.
 
-| bench | analysis | one run |
-|---|---|---|
-| copy | operating points, both ranges at exact currents | 13 s |
-| cc_set | two operating points | 2 s |
-| cv | sweep of the battery source, coarse then fine | 31 s |
-| headroom | operating points at exact current and headroom | 8 s |
-| overhead | transient under pulses, 100 us | 146 s |
-| drain | transient, input pulled to 0 V, 250 us | 23 s |
-| drain_sweep | transient, input staircase up to the cell and back | 18 s |
-| full | operating point | 2 s |
-| full_enable | transient, enable with a full cell, 80 us | 113 s |
-| stability | 28 AC analyses, 14 loop cases | 26 s |
-| startup | transient, 100 us ramp, re-enable after 115 us off | 282 s |
-| link | transient, pulses on, off and on, 250 us | 133 s |
-| charge | transient, link on, cc, cv, link off, 305 us | 417 s |
-| reverse | transient, pulses with the input below the cell, 255 us | 374 s |
-| well | two input ramps, then an input cut at 10 mA with pulses | 403 s |
-| model | block runs, soft-start and link-off transients, the model in Icarus, charger comparisons | 126 s |
-| range | transient, VDD18 lost at 10 mA and ramped back, 115 us | 139 s |
-| stress | transient with every node saved, gear, 262 us | 289 s |
+| bench | analysis | runs | one run | core-minutes |
+|---|---|---|---|---|
+| copy | operating points, both ranges at exact currents | 93 | 20 s | 31 |
+| cc_set | two operating points | 90 | 4 s | 6 |
+| cv | operating points, before: dc sweep of the battery source, coarse then fine (46 points) | 180 | 57 s | 171 |
+| cv | now: halving search of the battery source (12 points), KLU | 180 | 10 to 18 s | 30 to 54 |
+| mon | operating points, then slow ramps of the cell and of the cv current (4.5 ms in all) | 90 | 36 s | 55 |
+| full | operating point | 90 | 3 s | 4 |
+| headroom | operating points at exact current and headroom | 1 | 8 s | 0.1 |
+| drain | transient, input pulled to 0 V, 250 us | 1 | 32 s | 0.5 |
+| drain_sweep | transient, input staircase up to the cell and back | 1 | 22 s | 0.4 |
+| overhead | transient under pulses, 100 us | 1 | 288 s | 5 |
+| stability | 28 AC analyses, 14 loop cases | 3 | 77 s | 4 |
+| full_enable | transient, enable with a full cell, 80 us | 3 | 244 s | 12 |
+| link | transient, pulses on, off and on, 250 us | 3 | 224 s | 11 |
+| startup | transient, 100 us ramp, re-enable after 115 us off | 3 | 515 s | 26 |
+| charge | transient, link on, cc, cv, link off, 305 us | 4 | 804 s | 54 |
+| reverse | transient, pulses with the input below the cell, 255 us | 3 | 640 s | 32 |
+| well | two input ramps, then an input cut at 10 mA with pulses | 3 | 636 s | 32 |
+| model | block runs, soft-start and link-off transients, the model in Icarus, charger comparisons | 3, and 1 for the fault | 197 s | 13 |
+| range | transient, VDD18 lost at 10 mA and ramped back, 115 us | 3 | RANGE_T | RANGE_C |
+| hold | transient, HOLD18 through a charge at 10 mA, 180 us | 3 | HOLD_T | HOLD_C |
+| stress | transient with every node saved, gear, 262 us | 1 | 817 s | 14 |
 
-In that run `signoff run signoff/charger.toml` took 2255 s in its spec check and 96 s in its
-fault check, and `signoff run signoff/chg_core.toml` (DRC, LVS, extraction, 90 mismatch runs of
-the core and both faults) about 310 s. The whole CI run took about 45 minutes, over the 30
-minutes that CI aims at on 8 cores, with 259 project tests in `make unit` taking 33 s. The cv
-bench (180 mismatch runs) and the long transients (charge, well, reverse, startup, stress) set it.
+The sign-off makes about 580 runs. Before the cv search they came to about 500 core-minutes, so
+eight at once need at least an hour, and the cv bench alone took a third. The cv bench now
+brackets its crossing with operating points (Design notes, section Benches and simulator), and
+the charge, link, full_enable, overhead and well benches use the KLU solver. Single runs at tt
+with KLU took 7 to 27% less time than the table (charge 745 s, link 201 s, full_enable 188 s,
+overhead 211 s) with the same figures, and the first 12 us of the charge run, run back to back,
+a quarter less. With both, the total is about 350 core-minutes, still above the 30
+minutes on 8 cores that CI aims at. The largest parts are now the mon bench (90 mismatch runs),
+the charge runs, the cv bench, and the reverse, well, startup and copy runs. Every transient of
+the whole charger under pulses takes 2 to 2.5 times as long as before chg_mon and chg_ifc,
+because of the added devices and of the extra time steps that chg_ifc's clock path takes at
+each edge of VG1 (Design notes, section Slow transients of the whole charger). The times of the CI run itself were not taken
+again.
 
 Outside the sign-off, the model's own benches run in `make unit`: tests/model/tb_chg_model.sv
 (77 checks) and the 8 mAh charge of tests/model/tb_charge.sv, which took 2 to 5 s of wall time
