@@ -2,6 +2,9 @@ bias start-up from the enable edge, on a 100 us input ramp and on a re-enable at
 .include spice/chg_top.spice
 .include benches/logic_reset.sp
 
+* KLU takes 7 to 25% less time than the default sparse solver here, and the figures agree
+.option klu
+
 VVIN vin 0 PWL(0 0 100u {vdd})
 VD18 vdd18 0 {vdd18}
 RRANGE range 0 1k

@@ -218,13 +218,14 @@ Slow transients of the whole charger
    sky130_fd_sc_hd__inv_1 in the kit's Liberty file at tt, 25 C and 1.80 V) in place of each kit
    inverter that loads a VDD18 output left the count unchanged, so the benches keep the inverters.
    In the same 12 us window KLU took 22.3 s against 29.3 s for the default sparse solver at the
-   same iteration count. The charge, link, full_enable, overhead and well benches now use it. In
-   single runs at tt their figures moved by at most 0.003 us (charge times), 0.004 us (pull-off),
-   0.0015 uA (full-cell current and VG1 current) and 1.6 mV (one of the well's forward biases, not
-   the worst), each far inside its row. The mon bench gained only 7% (34.4 s against 32.1 s), and
-   its termination figure on the low range moved from -4.25% to -4.58%, about one 2 us step of its
+   same iteration count. The charge, link, full_enable, overhead, well, reverse, startup, range
+   and hold benches now use it. In single runs at tt their figures moved by at most 0.005 us
+   (start-up settling), 0.004 us (pull-off), 0.003 us (charge times), 0.0015 uA (full-cell current
+   and VG1 current), 0.9 nA (reverse sweep) and 1.6 mV (one of the well's forward biases, not the
+   worst), each far inside its row. The mon bench gained only 7% (34.4 s against 32.1 s), and its
+   termination figure on the low range moved from -4.25% to -4.58%, about one 2 us step of its
    ramp, so it keeps the default solver. The copy bench was not compared back to back and also
-   keeps it.
+   keeps it, and so does the stress bench.
 
 Model and its block runs
 ------------------------

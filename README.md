@@ -170,23 +170,24 @@ of each bench, corners times samples times `at` points over its rows.
 | reverse | transient, pulses with the input below the cell, 255 us | 3 | 640 s | 32 |
 | well | two input ramps, then an input cut at 10 mA with pulses | 3 | 636 s | 32 |
 | model | block runs, soft-start and link-off transients, the model in Icarus, charger comparisons | 3, and 1 for the fault | 197 s | 13 |
-| range | transient, VDD18 lost at 10 mA and ramped back, 115 us | 3 | RANGE_T | RANGE_C |
-| hold | transient, HOLD18 through a charge at 10 mA, 180 us | 3 | HOLD_T | HOLD_C |
+| range | transient, VDD18 lost at 10 mA and ramped back, 115 us | 3 | 272 s | 14 |
+| hold | transient, HOLD18 through a charge at 10 mA, 180 us | 3 | 512 s | 26 |
 | stress | transient with every node saved, gear, 262 us | 1 | 817 s | 14 |
 
-The sign-off makes about 580 runs. Before the cv search they came to about 500 core-minutes, so
+The sign-off makes about 580 runs. Before the cv search they came to about 510 core-minutes, so
 eight at once need at least an hour, and the cv bench alone took a third. The cv bench now
-brackets its crossing with operating points (Design notes, section Benches and simulator), and
-the charge, link, full_enable, overhead and well benches use the KLU solver. Single runs at tt
-with KLU took 7 to 27% less time than the table (charge 745 s, link 201 s, full_enable 188 s,
-overhead 211 s) with the same figures, and the first 12 us of the charge run, run back to back,
-a quarter less. With both, the total is about 350 core-minutes, still above the 30
-minutes on 8 cores that CI aims at. The largest parts are now the mon bench (90 mismatch runs),
-the charge runs, the cv bench, and the reverse, well, startup and copy runs. Every transient of
-the whole charger under pulses takes 2 to 2.5 times as long as before chg_mon and chg_ifc,
-because of the added devices and of the extra time steps that chg_ifc's clock path takes at
-each edge of VG1 (Design notes, section Slow transients of the whole charger). The times of the CI run itself were not taken
-again.
+brackets its crossing with operating points (Design notes, section Benches and simulator), and the
+charge, link, full_enable, overhead, well, reverse, startup, range and hold benches use the KLU
+solver. Single runs at tt with KLU took 7 to 31% less time than the table (charge 745 s, link 201
+s, full_enable 188 s, overhead 211 s, well 510 s, reverse 499 s, startup 404 s, range 187 s, hold
+379 s), with figures far inside their rows (Design notes, section Slow transients of the whole
+charger), and the first 12 us of the charge run, run back to back, a quarter less. With both, the
+total is about 345 core-minutes, or at least 43 minutes on 8 cores, still above the 30 minutes
+that CI aims at. The largest parts are now the mon bench (90 mismatch runs), the charge runs, the
+cv bench and the copy bench. Every transient of the whole charger under pulses takes 2 to 2.5
+times as long as before chg_mon and chg_ifc, because of the added devices and of the extra time
+steps that chg_ifc's clock path takes at each edge of VG1. The times of a whole CI run were not
+taken again.
 
 Outside the sign-off, the model's own benches run in `make unit`: tests/model/tb_chg_model.sv
 (77 checks) and the 8 mAh charge of tests/model/tb_charge.sv, which took 2 to 5 s of wall time
