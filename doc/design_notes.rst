@@ -204,7 +204,10 @@ Slow cv bench
    two ends, which leaves 0.2 mV of source between the points either side of the crossing (the
    fine sweep had 0.5 mV). A run takes 10 to 18 s. On the extracted core with the schematic rest,
    at tt 4.5 V, tt 5.5 V, slow 4.5 V and fast 5.5 V, the search gave 4.19785, 4.19792, 4.19823 and
-   4.19706 V against 4.19784, 4.19791, 4.19822 and 4.19706 V from the sweeps, no mismatch.
+   4.19706 V against 4.19784, 4.19791, 4.19822 and 4.19706 V from the sweeps, no mismatch. In two
+   mismatch samples at tt and 4.5 V it gave 4.202307 and 4.192446 V against 4.202298 and 4.192435
+   V. The search reads about 10 uV higher, because its closer points follow the bend of the knee
+   better.
 
 Slow transients of the whole charger
    With chg_mon and chg_ifc in the charger, each transient of the whole charger under pulses took
