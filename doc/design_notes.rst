@@ -206,8 +206,7 @@ Slow cv bench
    at tt 4.5 V, tt 5.5 V, slow 4.5 V and fast 5.5 V, the search gave 4.19785, 4.19792, 4.19823 and
    4.19706 V against 4.19784, 4.19791, 4.19822 and 4.19706 V from the sweeps, no mismatch. In two
    mismatch samples at tt and 4.5 V it gave 4.202307 and 4.192446 V against 4.202298 and 4.192435
-   V. The search reads about 10 uV higher, because its closer points follow the bend of the knee
-   better.
+   V. The search reads about 10 uV higher.
 
 Slow transients of the whole charger
    With chg_mon and chg_ifc in the charger, each transient of the whole charger under pulses took
