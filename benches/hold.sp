@@ -23,15 +23,16 @@ VREF refsrc 0 {reference}
 RREF refsrc vref 10k
 
 * rectifier gate pulses from 2 us to the end
-VG1 gatesrc 0 PULSE(0 {vdd} 2u 2n 2n 34.87n 73.75n 2500)
+VG1 gatesrc 0 PULSE(0 {vdd} 2u 2n 2n 34.87n 73.75n 3300)
 RG1 gatesrc vg1 1k
 
 VAM bat cellpin 0
 RCELL cellpin cellnode 1
 VBATT cellnode 0 {cell}
 
-* HOLD18 from a kit buffer, high from 70 us to 100 us
-VHS holdsrc 0 PWL(0 0 70u 0 70.1u {vdd18} 100u {vdd18} 100.1u 0)
+* HOLD18 from a kit buffer, high from 130 us to 160 us. The first soft start overshoots by a few
+* percent and settles only after about 100 us at the slow corner, so the hold comes after that.
+VHS holdsrc 0 PWL(0 0 130u 0 130.1u {vdd18} 160u {vdd18} 160.1u 0)
 XHB holdsrc 0 0 vdd18 vdd18 hold18 sky130_fd_sc_hd__buf_1
 XLOADS vdd18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_loads
 
@@ -47,7 +48,7 @@ let found = 10m*@r.xtop.xiset.xrset.rbody[resistance]/2000
 echo "vctl_v = $&found"
 alter VCTL dc = $&found
 
-tran 2n 180u 0 10n
+tran 2n 240u 0 10n
 let ibat = i(VAM)
 let vin = v(vin)
 let hold18 = v(hold18)

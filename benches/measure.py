@@ -485,6 +485,10 @@ def hold(folder):
     before = window_mean(time, current, start - 5e-6, start)
     if before < 5e-3:
         raise MeasureError(f"{1e3 * before:.3g} mA before the hold, not charging on the high range")
+    earlier = window_mean(time, current, start - 10e-6, start - 5e-6)
+    if abs(before - earlier) > 5e-3 * before:
+        raise MeasureError(f"the current moves {100 * (before / earlier - 1):.2g} % in the 10 us before the hold, "
+                           "so it has not settled")
     held = (grid >= start) & (grid <= stop)
     above = np.nonzero(held & (mean >= 1e-6))[0]
     if len(above) and grid[above[-1]] >= stop - 1e-6:

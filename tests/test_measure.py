@@ -767,15 +767,16 @@ def test_mon_garbled_table_fails(tmp_path):
         measure.mon(str(tmp_path))
 
 
-def hold_table(path, tau=1e-6, final=10.1e-3, enable=5.0, leak=3.8, end=180e-6):
+def hold_table(path, tau=1e-6, final=10.1e-3, enable=5.0, leak=3.8, end=180e-6, settling=0.0):
     """10 mA until HOLD18 rises at 70 us, an exponential fall with time constant tau to the divider's
     -1.4 uA, then from HOLD18 falling at 100 us a soft start, a ramp from 5 us to 35 us after it up
-    to final."""
+    to final. Settling adds that share of 10 mA before the hold, falling with a 10 us time constant."""
     time = np.linspace(0, end, 180001)
     request = np.interp(time, [0, 70e-6, 70.1e-6, 100e-6, 100.1e-6, 200e-6], [0, 0, 1.8, 1.8, 0, 0])
     fall = 10e-3 * np.exp(-np.clip(time - 70.05e-6, 0, None) / tau) - 1.4e-6
     ramp = np.clip((time - 105.05e-6) / 30e-6, 0, 1) * final - 1.4e-6
-    current = np.where(time < 70.05e-6, 10e-3, np.where(time < 100.05e-6, fall, ramp))
+    early = 10e-3 * (1 + settling * np.exp(-(time - 40e-6) / 10e-6))
+    current = np.where(time < 70.05e-6, early, np.where(time < 100.05e-6, fall, ramp))
     write_table(path / "hold.dat", {"time": time, "ibat": current, "vin": np.full_like(time, 5.0),
                                     "hold18": request, "en": np.full_like(time, enable),
                                     "vleak": np.full_like(time, leak), "hold": request * 5 / 1.8})
@@ -828,6 +829,19 @@ def test_hold_short_run_fails(tmp_path):
     hold_table(tmp_path, end=140e-6)
     with pytest.raises(measure.MeasureError, match="less than 60 us"):
         measure.hold(str(tmp_path))
+
+
+def test_hold_unsettled_before_fails(tmp_path):
+    # 30 % decaying with 10 us moves the mean by about 1.3 % between the windows before the hold
+    hold_table(tmp_path, settling=0.3)
+    with pytest.raises(measure.MeasureError, match="has not settled"):
+        measure.hold(str(tmp_path))
+
+
+def test_hold_small_settling_passes(tmp_path):
+    # 1 % decaying with 10 us moves the mean by about 0.04 %, inside 0.5 %
+    hold_table(tmp_path, settling=0.01)
+    assert measure.hold(str(tmp_path))["ibat_before_ma"] == pytest.approx(10 * (1 + 0.01 * math.exp(-2.75)), rel=2e-3)
 
 
 def test_hold_missing_table_fails(tmp_path):
