@@ -33,6 +33,11 @@ XMN3A mirror mirror mirrorlow GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 m=1 mult
 XMN3B mirrorlow mirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 m=1 mult=1 ad=2 as=2 pd=9 ps=9
 XMN4A first mirror firstlow GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 m=1 mult=1 ad=2 as=2 pd=9 ps=9
 XMN4B firstlow mirror GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 m=1 mult=1 ad=2 as=2 pd=9 ps=9
+* The stack midpoints have only small junctions of their own. With the first stage held low
+* until the release, the channel charge that the mirror's rise draws through them drove firstlow
+* to 7.8 V, so each carries a small MIM capacitor.
+XCMN3 mirrorlow GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1 $ 35 fF
+XCMN4 firstlow GND sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1 mult=1
 
 * second stage and clamp
 XMN6 VCVL first GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=20 m=2 mult=2 ad=1.5 as=1.5 pd=7 ps=7
