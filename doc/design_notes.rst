@@ -828,8 +828,9 @@ Sense node below GND at the second burst
    tell whether it comes with that change. That run was not made.
 
 Hold bench
-   The hold bench charges at 10 mA on the high range with the link running and raises HOLD18
-   through a kit buffer from 70 to 100 us. The cell current falls below 1 uA within 0.28 us at
+   The hold bench charges at 10 mA on the high range with the link running and raised HOLD18
+   through a kit buffer from 70 to 100 us in its first form (see the next note for its present
+   timing). The cell current falls below 1 uA within 0.28 us at
    the typical corner and 0.37 us at the slow corner, and holds at the cv divider's draw (-1.50
    and -0.92 uA). After HOLD18 falls the current rises through the soft start and reaches half
    its value 33.6 us (typical) and 49.5 us (slow) later. 80 us after the hold it lies 0.0001%
@@ -849,9 +850,20 @@ Hold return read against the soft start's overshoot
    kept. With the recharge pair's body on VIN and the release delay, the bench reads -3.00 %
    (10.41 mA before the hold, 10.11 mA at the end). The same circuit with HOLD18 moved to 130 to
    160 us and the run taken to 240 us reads 10.106 mA before the hold and -0.087 % after it, so
-   the return is complete 80 us after the hold. The row stays unmet at the slow corner until the
-   overshoot of the soft start is lowered or the value before the hold is taken after the start
-   has settled.
+   the return is complete 80 us after the hold. The bench was reading the first start, not the
+   return. Fix: HOLD18 now rises at 130 us and falls at 160 us, the run ends at 240 us, and the
+   measurement fails when the mean current of the 5 us before the hold differs by more than 0.5 %
+   from that of the 5 us before those. At the slow corner the bench then reads 10.106 mA before
+   the hold and -0.087 % after it, with the current off in 0.36 us and half back 49.4 us after
+   HOLD18 falls (hold bench, schematic blocks, extracted core).
+
+Stack midpoints of the cv amplifier at the delayed release
+   With the first stage of the cv amplifier held low until about 3 us after EN, the mirror gate
+   rose while its output could not follow, and the midpoint of the output-side stack (firstlow)
+   ran to 7.8 V, 7.06 V gate to source on XMN4A (stress bench, fast corner, extracted core,
+   schematic of the other blocks). It is the fault of the chg_mon stacks above. Both midpoints of
+   the cv mirror now carry 35 fF, as in chg_mon. The cv loop margin at the typical corner is
+   unchanged at 58.6 degrees (stability bench).
 
 PRE judged in the link-off run of the model bench
    The link-off deck of the model bench first failed whenever PRE read as asserted, like the
