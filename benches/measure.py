@@ -322,11 +322,19 @@ def cv(folder):
     source = column(table, "source")[order]
     vbat = column(table, "vbat")[order]
     current = column(table, "ibat")[order]
+
+    # The operating point at the lowest level starts from scratch, and in a few mismatch samples
+    # it lands on a second solution with the pass gate off (a few uA out of the cell). That point
+    # is set aside when the next one charges at more than 1 mA; any other point out of order fails.
+    if len(current) > 2 and abs(current[0]) < 1e-4 and current[1] > 1e-3:
+        source, vbat, current = source[1:], vbat[1:], current[1:]
     if current[0] <= 1e-3 or current[-1] >= 1e-3:
         raise MeasureError(f"the current runs from {1e3 * current[0]:.3g} to {1e3 * current[-1]:.3g} mA, "
                            "not down through 1 mA")
     # a point on 1 mA is the crossing itself
     below = int(np.nonzero(current <= 1e-3)[0][0])
+    if np.any(current[below:] > 1e-3):
+        raise MeasureError("the current rises above 1 mA again above the crossing")
     gap = abs(source[below] - source[below - 1])
     if current[below] < 1e-3 and gap > 0.5e-3:
         raise MeasureError(f"the points either side of 1 mA lie {1e3 * gap:.3g} mV of source apart")

@@ -857,6 +857,20 @@ Hold return read against the soft start's overshoot
    the hold and -0.087 % after it, with the current off in 0.36 us and half back 49.4 us after
    HOLD18 falls (hold bench, schematic blocks, extracted core).
 
+Second operating point at the cv search's lowest level
+   In the CI run of commit 0834e52 five of the 180 cv runs (samples 12, 15 and 18 at slow and 18
+   and 27 at tt, 4.5 V) gave no figure. The operating point at 4.10 V, which starts from scratch,
+   landed on a second solution of the whole charger with the current-set amplifier's output at
+   VHI, its tail at 2.33 V instead of 2.65 V and 2.2 uA out of the cell, while every later point
+   of the search charged as expected. The old coarse sweep had the same first point, and its
+   next point charged. A nodeset of the pass gate at a charging level cured these samples and
+   broke eight others, and a sweep from 4.09 V kept the second solution. The measurement now sets
+   the lowest point aside when it draws less than 0.1 mA either way and the next point charges at
+   more than 1 mA, and it fails on a current that rises above 1 mA again above the crossing. Read
+   this way, the five runs give 4.186 to 4.210 V, and the row spans 4.1712 to 4.2213 V over all
+   corners. The transient benches start from the off state and pass through the soft start, and
+   none has shown this state, but a DC study of chg_iset's bistability has not been made.
+
 Stack midpoints of the cv amplifier at the delayed release
    With the first stage of the cv amplifier held low until about 3 us after EN, the mirror gate
    rose while its output could not follow, and the midpoint of the output-side stack (firstlow)

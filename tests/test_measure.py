@@ -449,6 +449,27 @@ def test_cv_search_too_coarse(tmp_path):
         measure.cv(str(tmp_path))
 
 
+def test_cv_lowest_point_off_is_set_aside(tmp_path):
+    # the operating point from scratch at 4.10 V found the second solution, 2.2 uA out of the cell
+    cv_search(tmp_path, lambda source: -2.2e-6 if source == 4.1 else cv_knee(source))
+    assert measure.cv(str(tmp_path))["vbat_v"] == pytest.approx(4.1988, abs=2e-5)
+
+
+def test_cv_current_rising_again_fails(tmp_path):
+    write_table(tmp_path / "cv_search.dat", {"vin": np.full(5, 4.5), "source": [4.1, 4.15, 4.2, 4.2001, 4.3],
+                                             "vbat": [4.1, 4.15, 4.2, 4.2001, 4.3],
+                                             "ibat": [2e-3, 0.5e-3, 1.5e-3, 0.2e-3, -1.5e-6]})
+    with pytest.raises(measure.MeasureError, match="rises above 1 mA again"):
+        measure.cv(str(tmp_path))
+
+
+def test_cv_off_point_without_charge_above_fails(tmp_path):
+    # an off lowest point is set aside only when the next point charges
+    cv_search(tmp_path, lambda source: -2.2e-6 if source < 4.16 else cv_knee(source, 4.25) * 0.4)
+    with pytest.raises(measure.MeasureError, match="not down through 1 mA"):
+        measure.cv(str(tmp_path))
+
+
 def test_cv_missing_search(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such table"):
         measure.cv(str(tmp_path))
