@@ -30,7 +30,7 @@ sense array with its equaliser (chg_core) is drawn by a klayout.db script.
 
 ## Results
 
-Figures from the CI run of 2026-12-23 on a clean clone of commit 9fc3894, which ran `signoff run`
+Figures from the CI run of 2026-12-24 on a clean clone of commit 567bc05, which ran `signoff run`
 on both configurations: signoff/chg_core.toml ended SIGNOFF PASS, and signoff/charger.toml ended
 SIGNOFF OPEN, with every failing item on the pending list (signoff/pending). chg_core is drawn
 (layout/chg_core.py), and every bench of the whole charger simulates its Magic extraction, with
@@ -45,60 +45,71 @@ gives min, typical and max of each figure from the same run.
 
 | row | figure | limit | worst | corners | source | status |
 |---|---|---|---|---|---|---|
-| charge_typical | charge.cc_error_pct | -5 to 5 % | 0.061 % (tt) | tt | extracted core, schematic rest | met |
-| charge_corners | charge.vbat_cv_v | 4.165 to 4.235 V | 4.2189 V (slow) | tt, slow, fast at 4.5 V | extracted core, schematic rest | met |
-| copy_1ma | copy.error_1ma_pct (3 sigma) | -5 to 5 % | 2.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
-| copy_10ma | copy.error_10ma_pct (3 sigma) | -5 to 5 % | 1.88 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
-| cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1720 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | extracted core, schematic rest | met |
+| charge_typical | charge.cc_error_pct | -5 to 5 % | -0.147 % (tt) | tt | extracted core, schematic rest | met |
+| charge_corners | charge.vbat_cv_v | 4.165 to 4.235 V | 4.2207 V (slow) | tt, slow, fast at 4.5 V | extracted core, schematic rest | met |
+| copy_1ma | copy.error_1ma_pct (3 sigma) | -5 to 5 % | 3.10 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
+| copy_10ma | copy.error_10ma_pct (3 sigma) | -5 to 5 % | 1.99 % (slow) | tt, slow, fast | extracted core, schematic rest | met |
+| cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1712 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | extracted core, schematic rest | met |
 | cc_headroom | headroom.droop_pct | -5 to 5 % | -0.34 % (slow) | slow | extracted core, schematic rest | met |
 | drain | drain.ibat_na | at most 300 nA | 10.8 nA (fast) | fast | extracted core, schematic rest | met |
-| release | link.release_us | at most 1 us | 0.090 us (slow) | all at 5 V | extracted core, schematic rest | met |
+| release | link.release_us | at most 1 us | 0.092 us (slow) | all at 5 V | extracted core, schematic rest | met |
 | pulloff | link.pulloff_us | 2 to 50 us | 6.2 to 13.8 us | all at 5 V | extracted core, schematic rest | met |
-| overhead | overhead.iq_ua | at most 60 uA | 36.5 uA (tt, under pulses) | tt | extracted core, schematic rest | met |
-| cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 63.8 deg (tt) | all | schematic | met |
-| cv_loop_margin | stability.cv_pm_deg | at least 45 deg | 56.5 deg (slow) | all | schematic | met |
+| overhead | overhead.iq_ua | at most 60 uA | 42.3 uA (tt, under pulses) | tt | extracted core, schematic rest | met |
+| cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 60.6 deg (tt) | all | schematic | met |
+| cv_loop_margin | stability.cv_pm_deg | at least 45 deg | 56.3 deg (slow) | all | schematic | met |
 | equaliser_margin | stability.eq_pm_deg | at least 45 deg | 84.7 deg (fast) | all | schematic | met |
-| bias_startup | startup.settle_us | at most 20 us | 0.84 us (slow) | all | extracted core, schematic rest | met |
-| copy_1ma_stretch | copy.error_1ma_pct (3 sigma) | -3 to 3 % | 2.93 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
-| copy_10ma_stretch | copy.error_10ma_pct (3 sigma) | -3 to 3 % | 1.88 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
-| model_0p5ma | model.cc_error_0p5ma_pct | -3 to 3 % | -0.092 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
-| model_10ma | model.cc_error_10ma_pct | -3 to 3 % | -0.0040 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
+| bias_startup | startup.settle_us | at most 20 us | 0.94 us (slow) | all | extracted core, schematic rest | met |
+| copy_1ma_stretch | copy.error_1ma_pct (3 sigma) | -3 to 3 % | 3.10 % (slow) | tt, slow, fast | extracted core, schematic rest | missed, stretch |
+| copy_10ma_stretch | copy.error_10ma_pct (3 sigma) | -3 to 3 % | 1.99 % (slow) | tt, slow, fast | extracted core, schematic rest | met, stretch |
+| model_0p5ma | model.cc_error_0p5ma_pct | -3 to 3 % | -0.093 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
+| model_10ma | model.cc_error_10ma_pct | -3 to 3 % | -0.0068 % (slow) | tt, slow, fast | model against extracted core, schematic rest | met |
 | ctrl_bench, ctrl_reset | the charge-cycle logic's bench and reset test | 0 failures, 0 unknowns | not built | | | pending |
 | flow_routed and four slack rows | the logic's OpenROAD flow | routed, no negative slack | not built | | | pending |
 
-The project adds rows of its own for the faults found in its design reviews:
+The project adds rows of its own for the faults found in its design reviews and for the charge
+cycle:
 
 | row | figure | limit | worst | source | status |
 |---|---|---|---|---|---|
 | copy_cv_margin | VCVL above VCTL in the copy runs | at least 0.1 V | 0.34 V (slow) | extracted core, schematic rest | met |
-| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 85.5 nA (fast) | extracted core, schematic rest | met |
-| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 138 nA (fast) | extracted core, schematic rest | met |
-| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V, and input cut at 10 mA | at most 0.3 V | 0.227 V (tt, input cut) | extracted core, schematic rest | met |
+| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 67.5 nA (fast) | extracted core, schematic rest | met |
+| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 151 nA (fast) | extracted core, schematic rest | met |
+| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V, and input cut at 10 mA | at most 0.3 V | 0.223 V (tt) | extracted core, schematic rest | met |
 | drain_gate | pass gates below BAT with VIN at 0 V | at most 100 mV | 0.001 mV (fast) | extracted core, schematic rest | met |
 | drain_sweep | cell current over a steady VIN from 0 V to the 4.2 V cell, link off | at most 300 nA | 95.1 nA (fast) | extracted core, schematic rest | met |
-| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.47 % (slow) | extracted core, schematic rest | met |
-| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.65 % (slow) | extracted core, schematic rest | met |
+| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.44 % (slow) | extracted core, schematic rest | met |
+| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.59 % (slow) | extracted core, schematic rest | met |
 | full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.024 uA (slow, 30 samples) | extracted core, schematic rest | met |
 | full_cell_enable | mean cell current after enable, cell at 4.25 V, high range | -5 to 1 uA | -0.05 to -1.67 uA | extracted core, schematic rest | met |
-| charge_cc_time | cc after the current settles | at least 20 us | 108 us (tt) | extracted core, schematic rest | met |
-| charge_cv_time | cv before the pulses stop | at least 20 us | 47 us (slow, 4.5 V) | extracted core, schematic rest | met |
+| charge_cc_time | cc after the current settles | at least 20 us | 123 us (tt) | extracted core, schematic rest | met |
+| charge_cv_time | cv before the pulses stop | at least 20 us | 50.6 us (slow, 4.5 V) | extracted core, schematic rest | met |
 | model_cc_typical | model cc current at VCTL 0.2 V against 500 x 0.2 V / 200 kohm | -5 to 5 % | -0.31 % (tt) | model | met |
 | model_full_cell | model minus transistors, cell at 4.25 V on the high range | -1 to 1 uA | 0.017 uA (fast) | model against extracted core, schematic rest | met |
-| model_taper | model minus transistors, cell voltage at half the cc current | -2 to 2 mV | -0.077 mV (slow) | model against extracted core, schematic rest | met |
-| model_soft_start | model against transistors, first pulse to half the current, low range | -10 to 10 % | -3.1 % (fast) | model against extracted core, schematic rest | met |
-| model_drain | model against transistors, link off, VIN at 0, 2 and 3.6 V | -25 to 25 % | 10.6 % (tt) | model against extracted core, schematic rest | met |
-| range_vdd18_loss | VDD18 and RANGE lost at 10 mA on the high range, until the low range's current | at most 5 us | 0.088 us (slow) | extracted core, schematic rest | met |
-| overhead_vg1 | mean current from the VG1 driver at 10 mA under pulses | at most 3 uA | 1.53 uA (tt) | extracted core, schematic rest | met |
-| device_stress | largest gate voltage of a g5v0d10v5 device, link sequence and input cut, gear | at most 5.5 V | 5.625 V (fast) | extracted core, schematic rest | missed, pending |
-| device_stress_18 | largest gate voltage of a 1.8 V device in the same run | at most 1.98 V | 2.035 V (fast) | extracted core, schematic rest | missed, pending |
+| model_taper | model minus transistors, cell voltage at half the cc current | -2 to 2 mV | -0.076 mV (slow) | model against extracted core, schematic rest | met |
+| model_soft_start | model against transistors, first pulse to half the current, low range | -10 to 10 % | -4.3 % (fast) | model against extracted core, schematic rest | met |
+| model_drain | model against transistors, link off, VIN at 0, 2 and 3.6 V | -25 to 25 % | 11.0 % (tt) | model against extracted core, schematic rest | met |
+| model_precharge | model against transistors, precharge current at 2.0 V, both ranges | -5 to 5 % | -1.33 % (fast) | model against extracted core, schematic rest | met |
+| model_term | model against transistors, cell current at which TERM asserts, both ranges | -5 to 5 % | 1.48 % (slow) | model against extracted core, schematic rest | met |
+| range_vdd18_loss | VDD18 and RANGE lost at 10 mA on the high range, until the low range's current | at most 5 us | 0.089 us (slow) | extracted core, schematic rest | met |
+| overhead_vg1 | mean current from the VG1 driver at 10 mA under pulses | at most 3 uA | 1.75 uA (tt) | extracted core, schematic rest | met |
+| precharge_current_low | precharge current against a fifth of the set current, VCTL 0.2 V, low range (3 sigma) | -20 to 20 % | -11.0 % (slow) | extracted core, schematic rest | met |
+| precharge_current_high | the same at VCTL 1.0 V, high range (3 sigma) | -20 to 20 % | 4.59 % (slow) | extracted core, schematic rest | met |
+| precharge_threshold | cell voltage at which PRE is released, rising (3 sigma) | 2.525 to 2.675 V | 2.633 V (slow) | extracted core, schematic rest | met |
+| term_current_low | cell current at which TERM asserts against a tenth of the set current, VCTL 0.2 V, low range (3 sigma) | -25 to 25 % | -16.8 % (slow) | extracted core, schematic rest | met |
+| term_current_high | the same at VCTL 1.0 V, high range (3 sigma) | -25 to 25 % | -8.7 % (slow) | extracted core, schematic rest | met |
+| recharge_threshold | cell voltage at which RCH asserts, falling (3 sigma) | 4.07 to 4.13 V | 4.083 V (slow) | extracted core, schematic rest | met |
+| precharge_deep | current with the cell at 0 V and 1.5 V as a share of the set current | at most 100 % | 22.8 % (fast) | extracted core, schematic rest | met |
+| hold_off | HOLD18 rising until the cell current stays below 1 uA, 10 mA | at most 20 us | 0.364 us (slow) | extracted core, schematic rest | met |
+| hold_return | current 80 us after HOLD18 falls against its value before | -2 to 2 % | -0.087 % (slow) | extracted core, schematic rest | met |
+| device_stress | largest gate voltage of a g5v0d10v5 device, link sequence and input cut, gear | at most 5.5 V | 5.604 V (fast) | extracted core, schematic rest | missed, pending |
+| device_stress_18 | largest gate voltage of a 1.8 V device in the same run | at most 1.98 V | 2.013 V (fast) | extracted core, schematic rest | missed, pending |
 
-The set-current rows have about 0.35 % of margin at the slow corner, set by the sense unit's
-mismatch at 1 uA (see the design notes). The stress rows are missed by nodes that edges carry a
-few tens of millivolts past the rails while VIN sits at exactly 5.5 V: at the second release the
-sense line ISNS dips 0.125 V below GND (5.625 V from gate to bulk of the set amplifier's input
-device), and the VDD18 detector's node in chg_range rises 0.09 V above VIN. The 1.8 V range
-inverter sees 2.035 V when its output is pulled 55 mV below GND at the input cut. Both rows stay
-on the pending list with these figures.
+The set-current rows have about 0.4 % of margin at the slow corner, set by the sense unit's
+mismatch at 1 uA (see the design notes, which also give a 100-sample estimate above the limit).
+The stress rows are missed by nodes that edges carry a few tens of millivolts past the rails while
+VIN sits at exactly 5.5 V and VDD18 at exactly 1.98 V: the VDD18 detector's node in chg_range
+rises above VIN as EN rises (5.60 V), and the level shifters of chg_ifc reach 2.013 V at pull-off.
+Both rows stay on the pending list with their figures.
 
 The drawn core has its own configuration, signoff/chg_core.toml:
 
@@ -106,14 +117,14 @@ The drawn core has its own configuration, signoff/chg_core.toml:
 |---|---|---|---|---|
 | drc | KLayout and Magic rule decks | no error | none | layout |
 | lvs | layout against spice/chg_core.spice | match | 30 devices and 8 ports match | layout |
-| core_copy_10ma | core alone at 10 mA, gates driven through a resistance (3 sigma) | -5 to 5 % | 2.20 % (slow) | extracted, with sa and sb |
+| core_copy_10ma | core alone at 10 mA, gates driven through a resistance (3 sigma) | -5 to 5 % | 1.90 % (slow) | extracted, with sa and sb |
 | chg_core.area_um2 | core area | at most 100,000 um2 | 95,717 um2 | layout |
 | faults | sense gate drawn 6.5 um long; sense unit 3.15 um wide in the schematic | caught | both caught by lvs | layout |
 
 The charger configuration carries the planted fault rset_length (tests/faults/rset_length.patch),
 which draws R_SET 677 um long in place of 615 um. The model takes R_SET from its block run, so
 its current at the nominal setting falls, and the fault run failed row model_cc_typical with
--9.45 % at tt. The fault check took 96 s in that CI run, and the two faults of chg_core 25 s.
+-9.45 % at tt. The fault check took 174 s in that CI run, and the two faults of chg_core 26 s.
 
 ## Use
 
@@ -171,7 +182,7 @@ of each bench, corners times samples times `at` points over its rows.
 | well | two input ramps, then an input cut at 10 mA with pulses | 3 | 636 s | 32 |
 | model | block runs, soft-start and link-off transients, the model in Icarus, charger comparisons | 3, and 1 for the fault | 197 s | 13 |
 | range | transient, VDD18 lost at 10 mA and ramped back, 115 us | 3 | 272 s | 14 |
-| hold | transient, HOLD18 through a charge at 10 mA, 180 us | 3 | 512 s | 26 |
+| hold | transient, HOLD18 through a charge at 10 mA, 180 us (now 240 us) | 3 | 512 s | 26 |
 | stress | transient with every node saved, gear, 262 us | 1 | 817 s | 14 |
 
 The sign-off makes about 580 runs. Before the cv search they came to about 510 core-minutes, so
@@ -186,8 +197,10 @@ total is about 345 core-minutes, or at least 43 minutes on 8 cores, still above 
 that CI aims at. The largest parts are now the mon bench (90 mismatch runs), the charge runs, the
 cv bench and the copy bench. Every transient of the whole charger under pulses takes 2 to 2.5
 times as long as before chg_mon and chg_ifc, because of the added devices and of the extra time
-steps that chg_ifc's clock path takes at each edge of VG1. The times of a whole CI run were not
-taken again.
+steps that chg_ifc's clock path takes at each edge of VG1. The hold bench now runs to 240 us, so
+that the hold comes after the first soft start has settled. The CI run of commit 567bc05 took
+54 minutes in all, 2857 s of it in the charger's spec check, with nothing else running on the
+8 cores, which is over the 30 minutes that CI aims at.
 
 Outside the sign-off, the model's own benches run in `make unit`: tests/model/tb_chg_model.sv
 (77 checks) and the 8 mAh charge of tests/model/tb_charge.sv, which took 2 to 5 s of wall time
