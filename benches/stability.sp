@@ -13,8 +13,7 @@ XEQ vin bat sense drive_eq ibeq 0 chg_core_eq
 XISET vin vhi isns vset load_cv drive_cc ibcc chg chgb 0 chg_iset
 XCV vin bat vref drive_cv vpret vrcht ibcv en 0 chg_cv
 XMON vin vctl vset isns vpret vrcht vref ibmon en pre term rch 0 chg_mon
-XIFC vin vdd18 vg1 en vddok pre term rch dpmact hold clk18 resetn18 pre18 term18 rch18 dpm18 hold18 0 chg_ifc
-VDPMACT dpmact 0 0
+XIFC vin vdd18 vg1 en vddok pre term rch 0 hold clk18 resetn18 pre18 term18 rch18 dpm18 hold18 0 chg_ifc
 XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 XCGA load_cc 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1
 XCGB gb 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1 mult=1

@@ -8,9 +8,7 @@ XCORE VIN BAT vhi ga gb isns ibeq GND chg_core
 XISET VIN vhi isns vset vcvl ga ibcc chg chgb GND chg_iset
 XCV VIN BAT VREF vcvl vpret vrcht ibcv en GND chg_cv
 XMON VIN VCTL vset isns vpret vrcht VREF ibmon en pre term rch GND chg_mon
-XIFC VIN VDD18 VG1 en vddok pre term rch dpmact hold CLK18 RESETN18 PRE18 TERM18 RCH18 DPM18 HOLD18 GND chg_ifc
-
-VDPMACT dpmact GND 0 $ no input regulation yet, so it never limits
+XIFC VIN VDD18 VG1 en vddok pre term rch GND hold CLK18 RESETN18 PRE18 TERM18 RCH18 DPM18 HOLD18 GND chg_ifc $ DPMACT on GND, no input regulation
 
 * wires between the blocks, estimated at 0.1 pF on the long gate nets and 50 fF on the sense line;
 * the wiring inside the drawn core comes from its extraction
