@@ -43,7 +43,8 @@ Pins
    * - VDD18
      - supply
      - 1.62 to 1.98 V, may be absent
-     - logic supply of the RANGE input only
+     - logic supply of RANGE, HOLD18 and the VDD18 outputs. With the link off it carries the
+       leakage of chg_ifc's output stages, which the cell drain rows do not count
    * - RANGE
      - input
      - VDD18 logic

@@ -74,11 +74,11 @@ cycle:
 | copy_cv_margin | VCVL above VCTL in the copy runs | at least 0.1 V | 0.34 V (slow) | extracted core, schematic rest | met |
 | reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 67.5 nA (fast) | extracted core, schematic rest | met |
 | reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 151 nA (fast) | extracted core, schematic rest | met |
-| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 to 0 V, and input cut at 10 mA | at most 0.3 V | 0.223 V (tt) | extracted core, schematic rest | met |
+| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 V in 100 us and back, and input cut at 10 mA (a rise of about 1 V/us through the cell voltage exceeds 0.3 V) | at most 0.3 V | 0.223 V (tt) | extracted core, schematic rest | met |
 | drain_gate | pass gates below BAT with VIN at 0 V | at most 100 mV | 0.001 mV (fast) | extracted core, schematic rest | met |
 | drain_sweep | cell current over a steady VIN from 0 V to the 4.2 V cell, link off | at most 300 nA | 95.1 nA (fast) | extracted core, schematic rest | met |
-| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.44 % (slow) | extracted core, schematic rest | met |
-| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.59 % (slow) | extracted core, schematic rest | met |
+| cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.44 % (slow) | extracted core, schematic rest | met on 30 samples, 5.94 % over 100 |
+| cc_set_error_2ma | Ibat against 2000 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.59 % (slow) | extracted core, schematic rest | met on 30 samples, 5.94 % over 100 |
 | full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.024 uA (slow, 30 samples) | extracted core, schematic rest | met |
 | full_cell_enable | mean cell current after enable, cell at 4.25 V, high range | -5 to 1 uA | -0.05 to -1.67 uA | extracted core, schematic rest | met |
 | charge_cc_time | cc after the current settles | at least 20 us | 123 us (tt) | extracted core, schematic rest | met |
@@ -104,8 +104,11 @@ cycle:
 | device_stress | largest gate voltage of a g5v0d10v5 device, link sequence and input cut, gear | at most 5.5 V | 5.604 V (fast) | extracted core, schematic rest | missed, pending |
 | device_stress_18 | largest gate voltage of a 1.8 V device in the same run | at most 1.98 V | 2.013 V (fast) | extracted core, schematic rest | missed, pending |
 
-The set-current rows have about 0.4 % of margin at the slow corner, set by the sense unit's
-mismatch at 1 uA (see the design notes, which also give a 100-sample estimate above the limit).
+The set-current rows pass on the sign-off's 30 samples only. Over 100 samples the slow corner
+reads 5.94 % (Design notes, section Continuous unit rows of chg_core), so the set-current error at
+VCTL 0.2 V is not held within 5 % at 3 sigma. Its spread is set by the sense unit's mismatch at
+1 uA.
+
 The stress rows are missed by nodes that edges carry a few tens of millivolts past the rails while
 VIN sits at exactly 5.5 V and VDD18 at exactly 1.98 V: the VDD18 detector's node in chg_range
 rises above VIN as EN rises (5.60 V), and the level shifters of chg_ifc reach 2.013 V at pull-off.
