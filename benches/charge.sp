@@ -24,8 +24,9 @@ RCTL ctlsrc vctl 10k
 VREF refsrc 0 1.2
 RREF refsrc vref 10k
 
-* rectifier gate pulses, 13.56 MHz with 2 ns edges, 3900 periods from 2 us
-VG1 gatesrc 0 PULSE(0 {vdd} 2u 2n 2n 34.87n 73.75n 3900)
+* rectifier gate pulses, 13.56 MHz, 3900 periods from 2 us
+.include benches/pulses.sp
+BG1 gatesrc 0 V = vdd*pulse_phase(2u, 3900)
 RG1 gatesrc vg1 1k
 
 * battery model

@@ -16,7 +16,8 @@ VREF refsrc 0 1.2
 RREF refsrc vref 10k
 
 * rectifier gate pulses from 2 us
-VG1 gatesrc 0 PULSE(0 {vdd} 2u 2n 2n 34.87n 73.75n)
+.include benches/pulses.sp
+BG1 gatesrc 0 V = vdd*pulse_phase(2u, 1e6)
 RG1 gatesrc vg1 1k
 
 * cell 50 mV above the cv point

@@ -19,8 +19,8 @@ VBATT cellnode 0 3.8
 RCELL bat cellnode 1
 
 * first burst from the full off state and resting low, second after 100 us off and resting high
-VBURST1 burst1 0 PULSE(0 {vdd} 5u 2n 2n 34.87n 73.75n 400)
-VBURST2 burst2 burst1 PULSE(0 {vdd} 134.5u 2n 2n 34.87n 73.75n 400)
+.include benches/pulses.sp
+BBURST burst2 0 V = vdd*(pulse_phase(5u, 400) + pulse_phase(134.5u, 400))
 VREST gatesrc burst2 PWL(0 0 164.0u 0 164.002u {vdd})
 RG1 gatesrc vg1 1k
 

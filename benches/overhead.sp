@@ -14,7 +14,9 @@ RCTL ctlsrc vctl 10k
 VREF refsrc 0 1.2
 RREF refsrc vref 10k
 
-* rectifier gate pulses from 1 us
+* rectifier gate pulses from 1 us. This bench keeps a PULSE source: the gate current is read from
+* the source, and the sparse points of the breakpoint-free source in benches/pulses.sp read it
+* about a quarter low (1.35 against 1.75 uA at tt).
 VG1 gatesrc 0 PULSE(0 {vdd} 1u 2n 2n 34.87n 73.75n)
 RG1 gatesrc vg1 1k
 

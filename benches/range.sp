@@ -26,7 +26,8 @@ VREF refsrc 0 {reference}
 RREF refsrc vref 10k
 
 * rectifier gate pulses from 2 us to the end
-VG1 gatesrc 0 PULSE(0 {vdd} 2u 2n 2n 34.87n 73.75n 1300)
+.include benches/pulses.sp
+BG1 gatesrc 0 V = vdd*pulse_phase(2u, 1300)
 RG1 gatesrc vg1 1k
 
 VAM bat cellpin 0

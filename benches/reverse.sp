@@ -21,7 +21,8 @@ VBATT cellnode 0 4.0
 RCELL bat cellnode 1
 
 * rectifier gate pulses from 1 us, swinging to the input
-VPHASE phase 0 PULSE(0 1 1u 2n 2n 34.87n 73.75n)
+.include benches/pulses.sp
+BPHASE phase 0 V = pulse_phase(1u, 1e6)
 BG1 gatesrc 0 V = v(vin)*v(phase)
 RG1 gatesrc vg1 1k
 

@@ -19,7 +19,8 @@ RCELL bat cellnode 1
 
 * rectifier gate pulses follow the input as it rises, stop at 130 us and restart at 245 us, so the
 * charger is off for at least 100 us before the second enable
-VPHASE phase 0 PULSE(0 1 0 2n 2n 34.87n 73.75n)
+.include benches/pulses.sp
+BPHASE phase 0 V = pulse_phase(0, 1e6)
 VGATE gate 0 PWL(0 1 130u 1 130.002u 0 245u 0 245.002u 1)
 BG1 gatesrc 0 V = v(vin)*v(phase)*v(gate)
 RG1 gatesrc vg1 1k

@@ -20,7 +20,8 @@ VREF refsrc 0 1.2
 RREF refsrc vref 10k
 
 * rectifier gate pulses swing to the rectifier output, and run only in the cut case
-VPHASE phase 0 PULSE(0 1 1u 2n 2n 34.87n 73.75n)
+.include benches/pulses.sp
+BPHASE phase 0 V = pulse_phase(1u, 1e6)
 VPULSES pulses 0 0
 BG1 gatesrc 0 V = max(v(rect), 0)*v(phase)*v(pulses)
 RG1 gatesrc vg1 1k
