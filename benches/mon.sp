@@ -29,10 +29,9 @@ set wr_singlescale
 set wr_vecnames
 
 * PRE, TERM and RCH are taken inside chg_mon, PRE as the complement of preb
-op
-let found = v(vdd18)
+let found = @vd18[dc]
 set logic = $&found
-let found = v(vin)
+let found = @vvin[dc]
 set nominal = $&found
 
 * precharge current, cell at 2.0 V: a fifth of the set current, R_SET read back from the run
