@@ -18,7 +18,13 @@ unit: $(MERGED)
 
 signoff: $(MERGED)
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
+	@# the configurations run side by side, each into its own log, which is printed when it ends
+	@mkdir -p build/logs; status=0; runs=""; \
+	for config in $(SIGNED); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; exit $$status
 
 test: layout unit signoff
 
