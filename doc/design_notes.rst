@@ -253,6 +253,29 @@ Slow transients of the whole charger
    ramp, so it keeps the default solver. The copy bench was not compared back to back and also
    keeps it, and so does the stress bench.
 
+CI past its time on a slower machine
+   A clean-clone CI run of commit f871f5e on an 8-core machine that takes 1.4 to 1.5 times as
+   long per run as the one of the run-time table stopped after 131 minutes, over CI's 120. Its
+   charge, reverse, hold and stress runs had hit their 20-minute time-outs and gave no figure.
+   Cause: each period of a PULSE source holds four breakpoints, and after each ngspice cuts the
+   step to a tenth of the 2 ns edge, so every transient under pulses took about 41 accepted
+   points a period. Fix: benches/pulses.sp gives the pulses as a tanh of a sine (edges of 1.6 ns
+   from 10 to 90 %, as a 2 ns ramp), with no breakpoints. In the first 25 us of the charge run at
+   tt it took 38217 Newton iterations and 4616 accepted points (2878 rejected) against 60449 and
+   12926 with PULSE. With the trapezoidal rule's default xmu of 0.5 the gate input behind its
+   1 kohm then rang from point to point, up to 0.12 V past the rails; xmu = 0.1 keeps it within
+   1 mV. The figures of each changed bench at tt are in the commit that made the change; the
+   largest moves were the well's forward bias in the input cut (0.191 V against 0.223 V), the
+   reverse sweep (128.0 against 133.6 nA) and the bias start-up (0.896 against 0.850 us). The
+   overhead bench keeps PULSE, because the new source's sparse points read the gate current
+   about a quarter low (1.35 against 1.75 uA). The stress bench keeps PULSE with gear, where the
+   new source saved no iterations. The copy and cc_set benches now use KLU (copy at tt 29 s
+   against 39 s, same figures), copy and mon read their supplies from the sources instead of an
+   operating point, the rows of the longest transients come first in the sign-off's queue, the
+   long transients have 45-minute time-outs, and make signoff runs both configurations at once.
+   The clean-clone CI run of commit fa7a592 on the slower machine then took 106 minutes and
+   ended green (README, section Run time).
+
 Model and its block runs
 ------------------------
 

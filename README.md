@@ -30,7 +30,7 @@ sense array with its equaliser (chg_core) is drawn by a klayout.db script.
 
 ## Results
 
-Figures from the CI run of 2026-12-24 on a clean clone of commit 567bc05, which ran `signoff run`
+Figures from the CI run of 2026-12-25 on a clean clone of commit fa7a592, which ran `signoff run`
 on both configurations: signoff/chg_core.toml ended SIGNOFF PASS, and signoff/charger.toml ended
 SIGNOFF OPEN, with every failing item on the pending list (signoff/pending). chg_core is drawn
 (layout/chg_core.py), and every bench of the whole charger simulates its Magic extraction, with
@@ -52,7 +52,7 @@ gives min, typical and max of each figure from the same run.
 | cv | cv.vbat_v (3 sigma) | 4.165 to 4.235 V | 4.1712 V (fast, 4.5 V) | tt, slow, fast at 4.5 and 5.5 V | extracted core, schematic rest | met |
 | cc_headroom | headroom.droop_pct | -5 to 5 % | -0.34 % (slow) | slow | extracted core, schematic rest | met |
 | drain | drain.ibat_na | at most 300 nA | 10.8 nA (fast) | fast | extracted core, schematic rest | met |
-| release | link.release_us | at most 1 us | 0.092 us (slow) | all at 5 V | extracted core, schematic rest | met |
+| release | link.release_us | at most 1 us | 0.094 us (slow) | all at 5 V | extracted core, schematic rest | met |
 | pulloff | link.pulloff_us | 2 to 50 us | 6.2 to 13.8 us | all at 5 V | extracted core, schematic rest | met |
 | overhead | overhead.iq_ua | at most 60 uA | 42.3 uA (tt, under pulses) | tt | extracted core, schematic rest | met |
 | cc_loop_margin | stability.cc_pm_deg | at least 45 deg | 60.6 deg (tt) | all | schematic | met |
@@ -72,9 +72,9 @@ cycle:
 | row | figure | limit | worst | source | status |
 |---|---|---|---|---|---|
 | copy_cv_margin | VCVL above VCTL in the copy runs | at least 0.1 V | 0.34 V (slow) | extracted core, schematic rest | met |
-| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 67.5 nA (fast) | extracted core, schematic rest | met |
-| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 151 nA (fast) | extracted core, schematic rest | met |
-| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 V in 100 us and back, and input cut at 10 mA (a rise of about 1 V/us through the cell voltage exceeds 0.3 V) | at most 0.3 V | 0.223 V (tt) | extracted core, schematic rest | met |
+| reverse_static | cell current into VIN with pulses, VIN 3.0 and 3.6 V, BAT 4.0 V | at most 1000 nA | 69.4 nA (fast) | extracted core, schematic rest | met |
+| reverse_sweep | mean cell current while VIN falls through BAT | at most 1000 nA | 143 nA (fast) | extracted core, schematic rest | met |
+| well_forward | largest junction forward bias, VIN ramped 0 to 5.5 V in 100 us and back, and input cut at 10 mA (a rise of about 1 V/us through the cell voltage exceeds 0.3 V) | at most 0.3 V | 0.191 V (tt) | extracted core, schematic rest | met |
 | drain_gate | pass gates below BAT with VIN at 0 V | at most 100 mV | 0.001 mV (fast) | extracted core, schematic rest | met |
 | drain_sweep | cell current over a steady VIN from 0 V to the 4.2 V cell, link off | at most 300 nA | 95.1 nA (fast) | extracted core, schematic rest | met |
 | cc_set_error_0p5ma | Ibat against 500 x VCTL / R_SET at VCTL 0.2 V (3 sigma) | -5 to 5 % | 4.44 % (slow) | extracted core, schematic rest | met on 30 samples, 5.94 % over 100 |
@@ -82,15 +82,15 @@ cycle:
 | full_cell_off | pass current, cell at 4.25 V, high range, mismatch | -1 to 1 uA | 0.024 uA (slow, 30 samples) | extracted core, schematic rest | met |
 | full_cell_enable | mean cell current after enable, cell at 4.25 V, high range | -5 to 1 uA | -0.05 to -1.67 uA | extracted core, schematic rest | met |
 | charge_cc_time | cc after the current settles | at least 20 us | 123 us (tt) | extracted core, schematic rest | met |
-| charge_cv_time | cv before the pulses stop | at least 20 us | 50.6 us (slow, 4.5 V) | extracted core, schematic rest | met |
+| charge_cv_time | cv before the pulses stop | at least 20 us | 50.5 us (slow, 4.5 V) | extracted core, schematic rest | met |
 | model_cc_typical | model cc current at VCTL 0.2 V against 500 x 0.2 V / 200 kohm | -5 to 5 % | -0.31 % (tt) | model | met |
 | model_full_cell | model minus transistors, cell at 4.25 V on the high range | -1 to 1 uA | 0.017 uA (fast) | model against extracted core, schematic rest | met |
 | model_taper | model minus transistors, cell voltage at half the cc current | -2 to 2 mV | -0.076 mV (slow) | model against extracted core, schematic rest | met |
 | model_soft_start | model against transistors, first pulse to half the current, low range | -10 to 10 % | -4.3 % (fast) | model against extracted core, schematic rest | met |
 | model_drain | model against transistors, link off, VIN at 0, 2 and 3.6 V | -25 to 25 % | 11.0 % (tt) | model against extracted core, schematic rest | met |
 | model_precharge | model against transistors, precharge current at 2.0 V, both ranges | -5 to 5 % | -1.33 % (fast) | model against extracted core, schematic rest | met |
-| model_term | model against transistors, cell current at which TERM asserts, both ranges | -5 to 5 % | 1.48 % (slow) | model against extracted core, schematic rest | met |
-| range_vdd18_loss | VDD18 and RANGE lost at 10 mA on the high range, until the low range's current | at most 5 us | 0.089 us (slow) | extracted core, schematic rest | met |
+| model_term | model against transistors, cell current at which TERM asserts, both ranges | -5 to 5 % | 1.28 % (slow) | model against extracted core, schematic rest | met |
+| range_vdd18_loss | VDD18 and RANGE lost at 10 mA on the high range, until the low range's current | at most 5 us | 0.088 us (slow) | extracted core, schematic rest | met |
 | overhead_vg1 | mean current from the VG1 driver at 10 mA under pulses | at most 3 uA | 1.75 uA (tt) | extracted core, schematic rest | met |
 | precharge_current_low | precharge current against a fifth of the set current, VCTL 0.2 V, low range (3 sigma) | -20 to 20 % | -11.0 % (slow) | extracted core, schematic rest | met |
 | precharge_current_high | the same at VCTL 1.0 V, high range (3 sigma) | -20 to 20 % | 4.59 % (slow) | extracted core, schematic rest | met |
@@ -99,9 +99,9 @@ cycle:
 | term_current_high | the same at VCTL 1.0 V, high range (3 sigma) | -25 to 25 % | -8.7 % (slow) | extracted core, schematic rest | met |
 | recharge_threshold | cell voltage at which RCH asserts, falling (3 sigma) | 4.07 to 4.13 V | 4.083 V (slow) | extracted core, schematic rest | met |
 | precharge_deep | current with the cell at 0 V and 1.5 V as a share of the set current | at most 100 % | 22.8 % (fast) | extracted core, schematic rest | met |
-| hold_off | HOLD18 rising until the cell current stays below 1 uA, 10 mA | at most 20 us | 0.364 us (slow) | extracted core, schematic rest | met |
+| hold_off | HOLD18 rising until the cell current stays below 1 uA, 10 mA | at most 20 us | 0.367 us (slow) | extracted core, schematic rest | met |
 | hold_return | current 80 us after HOLD18 falls against its value before | -2 to 2 % | -0.087 % (slow) | extracted core, schematic rest | met |
-| device_stress | largest gate voltage of a g5v0d10v5 device, link sequence and input cut, gear | at most 5.5 V | 5.604 V (fast) | extracted core, schematic rest | missed, pending |
+| device_stress | largest gate voltage of a g5v0d10v5 device, link sequence and input cut, gear | at most 5.5 V | 5.602 V (fast) | extracted core, schematic rest | missed, pending |
 | device_stress_18 | largest gate voltage of a 1.8 V device in the same run | at most 1.98 V | 2.013 V (fast) | extracted core, schematic rest | missed, pending |
 
 The set-current rows pass on the sign-off's 30 samples only. Over 100 samples the slow corner
@@ -127,7 +127,7 @@ The drawn core has its own configuration, signoff/chg_core.toml:
 The charger configuration carries the planted fault rset_length (tests/faults/rset_length.patch),
 which draws R_SET 677 um long in place of 615 um. The model takes R_SET from its block run, so
 its current at the nominal setting falls, and the fault run failed row model_cc_typical with
--9.45 % at tt. The fault check took 174 s in that CI run, and the two faults of chg_core 26 s.
+-9.45 % at tt. The fault check took 434 s in that CI run, and the two faults of chg_core 57 s.
 
 ## Use
 
@@ -204,6 +204,21 @@ steps that chg_ifc's clock path takes at each edge of VG1. The hold bench now ru
 that the hold comes after the first soft start has settled. The CI run of commit 567bc05 took
 54 minutes in all, 2857 s of it in the charger's spec check, with nothing else running on the
 8 cores, which is over the 30 minutes that CI aims at.
+
+The CI run of commit fa7a592 ran on a slower 8-core machine (a charge deck took about 16
+minutes there with five runs at once) with nothing else running, and took 106 minutes in all, 5726 s of it in the
+charger's spec check, still over the 30 minutes that CI aims at but inside CI's 120. By then the
+transients under pulses (charge, link, full_enable, well, reverse, startup, range and hold) take
+their pulses from benches/pulses.sp, a source without breakpoints, at about 14 accepted points a
+period against about 41 (Design notes, section CI past its time on a slower machine); copy and
+cc_set use KLU; copy and mon no longer run an operating point only to read a supply; the stress
+and hold rows come first among the own rows; and make signoff runs both configurations at once.
+The core-minutes of each bench in that run, from the first to the last file of each run folder
+with eight runs at once, were: mon 178, cv 130, charge 73, copy 66, reverse 54, hold 43, well 36,
+stress 33 (one run of 34 minutes), startup 32, model 20, range 18, link 14, full_enable 12,
+cc_set 11, overhead 9, stability 8, full 8, and under 2 for the rest, about 750 in all. The
+operating-point benches (mon, cv, copy, cc_set, full) make half of it, because every operating
+point of the whole charger takes gmin stepping (design review, RT-1), which is not mended yet.
 
 Outside the sign-off, the model's own benches run in `make unit`: tests/model/tb_chg_model.sv
 (77 checks) and the 8 mAh charge of tests/model/tb_charge.sv, which took 2 to 5 s of wall time
