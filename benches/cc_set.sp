@@ -26,7 +26,8 @@ XLOGIC vdd18 hold18 clk18 resetn18 pre18 term18 rch18 dpm18 0 logic_reset
 * the detector has no DC on-state, so vb is held at 0 V as running pulses would keep it
 VHOLD xtop.xlink.vb 0 0
 
-* KLU takes about a quarter less time than the default sparse solver in these operating points
+* KLU gives the figures of the default sparse solver here, and took a quarter less time in the
+* copy bench's operating points
 .option klu
 
 .control
